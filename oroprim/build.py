@@ -1,0 +1,51 @@
+import argparse
+import pathlib
+import sys
+
+import klayout.db as db
+
+from .draw import write_gds
+from .primitives import pair, ring
+from .primitives.netlist import spice
+from .tech import sky130 as tech
+
+CELLS = {
+    "pair_nfet": (pair, pair.PairParams()),
+    "pair_pfet": (pair, pair.PairParams(device="pfet_01v8", w=16.0, l=1.0, fingers=8)),
+    "ring_ptap": (ring, ring.RingParams()),
+    # the smallest fingers the kit allows, so the generator's edge is checked too
+    "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
+}
+
+
+def build(name, folder):
+    """Writes one reference cell's GDS and SPICE netlist. Nothing is written if either generator fails."""
+    generator, params = CELLS[name]
+    module = generator.netlist(params, name)
+    text = spice(module)
+    library = db.Layout()
+    library.dbu = tech.DBU
+    canvas = generator.layout(params, name, library)
+    gds = pathlib.Path(folder, "gds", f"{name}.gds")
+    netlist = pathlib.Path(folder, "netlist", f"{name}.spice")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    write_gds(library, gds)
+    netlist.write_text(text)
+    return canvas
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m oroprim.build")
+    parser.add_argument("folder", nargs="?", default="build")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    for name in args.cells or CELLS:
+        if name not in CELLS:
+            sys.exit(f"no reference cell {name!r}; the cells are {', '.join(CELLS)}")
+        build(name, args.folder)
+        print(f"built {name}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+import pathlib
+
+import klayout.db as db
+import pytest
+
+from oroprim import build
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def subckt_ports(text, name):
+    """The port order of one .SUBCKT in a SPICE text, continuation lines included."""
+    lines = text.replace("\n+", " ").split("\n")
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise AssertionError(f"no .SUBCKT {name} in the netlist")
+
+
+def labelled_pins(path, name):
+    """Pin labels of a cell in a GDS, in the order of their GDS property 1, with the layer each sits on."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    assert cell is not None, f"no cell {name} in {path}"
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 5:
+            continue
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
+                continue
+            order = layout.properties(shape.prop_id)
+            assert order, f"label {shape.text.string} carries no port order"
+            found[shape.text.string] = (dict((key, value) for key, value in order)[1], info.layer)
+    return [name for name, _ in sorted(found.items(), key=lambda item: item[1][0])]
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("build")
+    for name in build.CELLS:
+        build.build(name, folder)
+    return folder
