@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff lock clean
+.PHONY: all build test pytest signoff study lock clean
 
 all: build
 
@@ -27,9 +27,19 @@ signoff: build
 	  $(call timed,signoff run $$config,signoff $$config) || exit 1; \
 	done
 
-test: build
+test:
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory signoff
+
+# the comparator pairing study; its deck loads the kit from PDK_ROOT
+study: build
+	mkdir -p build/study
+	{ echo "* tap pairing study at tt"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".include build/netlist/pair_nfet.spice"; \
+	  sed 1d benches/study/tap_pairing.sp; } > build/study/tap_pairing.sp
+	ngspice -b build/study/tap_pairing.sp > build/study/tap_pairing.log 2>&1
+	grep -E '^(tap_v|-?[0-9])' build/study/tap_pairing.log
 
 # copies the locked specification; CI reads the committed copies
 lock:

@@ -1,0 +1,219 @@
+Design review
+=============
+
+The table lists the findings against the plan of the second stage, the fix for each and the
+test or run that closes it. Findings 1 to 16 come from the plan's design review, and findings
+17 to 19 from a second reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 26 22 8
+
+   * - no.
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - 1
+     - The PMOS input pair had its gates at VCM = 0.9 V. A pfet_01v8 of L 0.5 um needs a VSG
+       of 1.02 V at tt and 1.16 V at ss and -40 C, but only 0.72 V lies above the gates at
+       1.62 V. At ss_cold the pair carried 0.0006 uA of its 40 uA tail.
+     - critical
+     - The OTA inputs and the top plates sit at VCMI = 0.25 V from a pin, and the top-plate
+       switches are NMOS only. The outputs stay at VCM.
+     - OTA operating-point bench at every corner, with a ``[[goal]]`` of VDS - VDSAT of at
+       least 50 mV. ota_dc_gain at ss_cold.
+     - open
+   * - 2
+     - A transmission gate of standard devices (10/20 um) measured 80 kOhm at 0.9 V at ss,
+       1.62 V and -40 C, and more than 2 kOhm from 0.74 V to 1.11 V. With 1.29 pF of Cs the
+       sampling time constant reached 100 ns or more against a phase of 47.5 ns.
+     - critical
+     - Switches near mid-supply use nfet_01v8_lvt and pfet_01v8_lvt, with the pfet at
+       L 0.35 um. The reference gate of 8/16 um measures 1.54 kOhm at worst. Switches on the
+       integration path are sized to 300 Ohm.
+     - tgate_resistance at every corner. settling_error at ss_cold.
+     - open
+   * - 3
+     - The capacitor table gave the DAC 16 units and also four elements of 8. One LSB moves
+       2 Ce VR, so 16 drawn units give k = 4 and a gain error of +50 %.
+     - serious
+     - The DAC has four elements of 8 units, 32 per side, and k = Cs/(2 Ce). The feedback
+       factor in phi2 becomes 0.26.
+     - A pytest hand calculation of the LSB charge from the generator's unit counts. The
+       transfer bench at tt on the schematic.
+     - open
+   * - 4
+     - A plain mean of 256 outputs is quantized to 1/256 LSB, which is 0.48 % of gain at
+       0.8 LSB. In the model a true error of 0.60 % read 0.33 % and passed, and a true error
+       of 0.40 % read 0.65 % and failed.
+     - serious
+     - Each level's mean is corrected by the integrator state at the first and last Q21
+       instants. The bench starts from the model's state with a warm-up of at most 4 periods
+       and prints the plain slope beside the corrected one.
+     - Model study in which true errors of 0.40 %, 0.55 % and 0.60 % from start states up to
+       1.4 LSB must read within 0.02 %. Unit tests of the figure extraction, in which 0.55 %
+       fails.
+     - open
+   * - 5
+     - At ss_hot the fixed bias current loses 19 % of gm and a MiM Miller capacitor grows by
+       17 %, so GBW fell from 100 MHz to 69 MHz. With 5.8 ns of slewing the error at the end
+       of the window was 0.30 % against 0.1 %. The switch RC and the delay from comparator to
+       DAC were not budgeted.
+     - serious
+     - The budget is set at ss_hot with the high-capacitance unit, the switch pole and every
+       delay in the window. GBW is at least 110 MHz at ss_hot and about 140 MHz at tt, and
+       the supply current rises to about 0.95 mA.
+     - settling_error at ss_hot and ss_cold. The operating-point bench prints GBW and phase
+       margin at each corner.
+     - open
+   * - 6
+     - A continuous-time CMFB pair that senses outputs swinging 0.3 V is 99 % steered at
+       0.2 V. The common-mode loop gain then fell by 40 dB whenever the state passed
+       0.75 LSB, which happens in most cycles at the outer transfer levels.
+     - serious
+     - Switched-capacitor CMFB, refreshed against VCM in the other phase. The OTA cell has a
+       CMFB control input, and ota_ac closes the common-mode loop with an ideal amplifier.
+     - ota_dc_gain. A full-scale sine at ss_cold that prints the output common mode.
+     - open
+   * - 7
+     - The comparator budget of 14 mV left out the kit's geometry factor (1.285) and the
+       second input pair that compares against a ladder tap. Threshold mismatch alone gave
+       25 mV at 1 um2, and the latch pair raised the total to about 33 mV against 30 mV.
+     - serious
+     - Input and reference devices of at least 4 um2 and latch devices of at least 0.5 um2,
+       with their gate load counted in settling.
+     - comparator_offset with 30 samples at 5 corners. 300 samples at tt by ``signoff sim``
+       before layout.
+     - open
+   * - 8
+     - The run counts came to more than 200 CPU minutes of ngspice, about 100 minutes on
+       2 cores, with 6 s of model loading in every run. The 15 minutes of the transfer bench
+       covered one corner.
+     - serious
+     - Start states come from the model by .ic, warm-ups last at most 4 periods, and 256
+       outputs are taken as 128 channel periods. Searches use alterparam, primitive mismatch
+       runs at tt only, and a cost table is kept for each bench.
+     - Time of a 1 us tt transient on the first extracted stage. A whole run timed under
+       ``taskset -c 0,1`` at each release.
+     - open
+   * - 9
+     - pair_nfet at W 8 um and L 0.5 um predicts 9.2 mV at 3 sigma against 10 mV, and one
+       run of 30 samples read 10.5 mV.
+     - minor
+     - The reference size is W 16 um in 8 fingers and L 1 um.
+     - The pair_offset row, run by ``signoff run signoff/primitives.toml``. It read a mean of
+       -0.37 mV and a 3 sigma of 3.55 mV against a limit of 10 mV, over 30 mismatch samples
+       at tt on the extracted netlist of pair_nfet (W 16 um in 8 fingers of 2 um, L 1 um).
+     - covered
+   * - 10
+     - mirror_nfet with units of 2/2 um at 10 uA read 4.4 % to 5.2 % at 3 sigma against 3 %.
+     - minor
+     - Units of 4/4 um at 20 uA, with a systematic row at every corner and the mismatch row
+       at tt.
+     - mirror_ratio_error and mirror_ratio_mismatch.
+     - open
+   * - 11
+     - Between 55 fF and 130 fF of comparator and wiring load on the Q22 summing node moves
+       its outer threshold from 1.5 LSB to as much as 1.9 LSB. The untrimmed Cb changes the
+       weight of u by up to 12.5 % at the end codes. The bit stream then departs from the
+       model.
+     - minor
+     - The Q22 taps are scaled by Ca/(Ca + Cb + Cp) with the extracted Cp. The model carries
+       the same thresholds and the untrimmed Cb.
+     - Q22 threshold sweep. Bit-stream comparison at codes 0, 4 and 7.
+     - open
+   * - 12
+     - The stage's own delay is one sample. In the model the in-band residue of y2 - z^-d u
+       is 32 for d = 1 and 849 for d = 2, and placing z^-2 inside the stage would cost 7 dB
+       of cascade SNDR.
+     - minor
+     - STF2 = k z^-1 for the stage, and the ideal deck is compared at that fixed delay.
+     - STF2 ideal deck.
+     - open
+   * - 13
+     - The tail fault divided a 1:4 mirror by 5, which cannot be drawn, and a crash of the
+       generator does not count as a catch.
+     - minor
+     - A 1:10 tail mirror, cut to 1:2 by the fault.
+     - pytest builds the patched copy.
+     - open
+   * - 14
+     - The settling bench forced u = +1 with y22\* = -2, a step of 3 LSB that the loop cannot
+       reach, and stage2 has no way to force y22\*.
+     - minor
+     - The model finds the largest reachable step and the input sequence that produces it.
+     - Model test of the step size.
+     - open
+   * - 15
+     - The ratio bench read the AC current at vin, which has no path through Ci and adds Cb,
+       so it read 40/24.
+     - minor
+     - Sampler B alone at two DC inputs, one integration each, with the virtual ground
+       probed.
+     - Hand check against 32/24. The doubled-Ci fault.
+     - open
+   * - 16
+     - The requirements name a doubled integrating capacitor as a gain-error fault. The DC
+       transfer of the modulator is set by Cs/Ce, so a doubled Ci leaves dc_gain_error
+       unchanged.
+     - decision
+     - The fault is caught by cs_ci_ratio_error, which reads -50 %.
+     - ``[[fault]]`` ci_doubled.
+     - open
+   * - 17
+     - One LSB at the integrator output is 16 x 0.6 V / 24 = 0.4 V, so the outer threshold of
+       Q21 is 0.6 V differential. If the input pair of a latch compares vinp with vinn and its
+       second pair compares the positive tap node with the negative one, both pairs see
+       0.6 V differential at that threshold and are fully steered. The threshold can then be
+       wrong by far more than 30 mV. An offset bench at a zero tap voltage does not see this,
+       and neither does the transfer row, because the loop absorbs threshold errors.
+     - serious
+     - Each input is paired with the tap of its own side (vinp with the positive tap, vinn
+       with the negative tap), so both pairs are balanced at the threshold. The
+       comparator_offset bench measures the offset at every Q21 and Q22 tap voltage and
+       reports the worst.
+     - The tap pairing of the comparator netlist. comparator_offset at every tap voltage.
+     - open. The comparator is not built yet. The rule stands in Stage design rules, section
+       Comparator, with a study on two pair_nfet cells that shows the lost decision point.
+       The pending rows are unbuilt:stage2:comparator:tap_pairing and
+       unbuilt:stage2:spec:comparator_offset:every_tap.
+   * - 18
+     - Suppose Q21 is wired to the Q22 ladder taps in both the netlist and the layout. LVS
+       passes, and y22\* and dc_gain_error do not change, because only y22\* is fed back and
+       summed. The settling, ratio and supply benches do not use y21, and the bit-stream
+       comparison lists its mismatches without failing.
+     - serious
+     - The bit-stream comparison fails on any mismatch of y21 or y22\* where the model's
+       quantizer input lies further from a threshold than the comparator offset limit
+       (30 mV) allows, and it gates CI. A fault that wires Q21 to the Q22 taps must be caught
+       by it.
+     - The bit-stream comparison as a gate. The fault that wires Q21 to the Q22 taps.
+     - open. The check is not built yet. The rule stands in Stage design rules, section
+       Bit-stream comparison. The pending rows are unbuilt:check:bitstream:gate and
+       unbuilt:check:bitstream:q21_tap_fault.
+   * - 19
+     - A passive switched-capacitor CMFB network gives a control voltage that rises with the
+       output common mode. The OTA has a PMOS input pair, NMOS loads and an NMOS
+       common-source second stage. A control fed to the first-stage NMOS loads or to the PMOS
+       tail closes a positive loop, and the outputs latch at a supply. A control fed to the
+       second-stage PMOS loads has the right sign but leaves the common mode of the first
+       stage uncontrolled. An ota_ac bench that closes the loop with an ideal amplifier of
+       freely chosen sign hides the error.
+     - serious
+     - An inverting branch inside the OTA between its control input and the first-stage
+       loads, with a stated polarity (raising the control input lowers the output common
+       mode). The ideal amplifier of ota_ac has the same sign as the passive network, and an
+       OTA bench is closed by the real switched-capacitor network.
+     - The CMFB polarity of the OTA. ota_dc_gain with the switched-capacitor CMFB.
+     - open. The OTA is not built yet. The rule stands in Stage design rules, section OTA
+       common-mode feedback. The pending rows are unbuilt:stage2:ota:cmfb_polarity and
+       unbuilt:stage2:spec:ota_dc_gain:sc_cmfb.
+
+The plan's reviewers also found several figures sound, by hand work and short runs. The supply
+current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at
+3 sigma. The series resistance of the PNP array adds less than 1.5 mV of error. The area is
+about 31,000 um2. Trim codes 6 and 7 saturate y22\* 7 and 21 times respectively in 32,768
+periods at -12 dBFS, which costs at most 0.5 dB of cascade SNDR. The leakage on held nodes at
+125 C was found sound as well. The project has not run any of these checks again yet.
