@@ -60,7 +60,7 @@ gives the decision point against the tap and the slope of the output current dif
 
 At a 0.6 V tap the crossed pairing has no usable gain, and a 1 % tail mismatch removes its
 decision point altogether. The own-side pairing keeps its full slope and decides at the tap.
-The figures are from ``make study`` at the commit that added this document.
+The figures are from ``make study`` at commit ccb8a51.
 
 Bit-stream comparison
 ---------------------
