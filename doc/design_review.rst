@@ -55,7 +55,9 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - Model study in which true errors of 0.40 %, 0.55 % and 0.60 % from start states up to
        1.4 LSB must read within 0.02 %. Unit tests of the figure extraction, in which 0.55 %
        fails.
-     - open
+     - covered in the model by tests/test_model_transfer.py, which reads 0.40 %, 0.55 % and
+       0.60 % within 0.02 % from start states up to 1.4 LSB, fails 0.55 % and passes 0.45 %
+       against 0.5 %. The transfer bench is open.
    * - 5
      - At ss_hot the fixed bias current loses 19 % of gm and a MiM Miller capacitor grows by
        17 %, so GBW fell from 100 MHz to 69 MHz. With 5.8 ns of slewing the error at the end
@@ -131,7 +133,8 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - minor
      - STF2 = k z^-1 for the stage, and the ideal deck is compared at that fixed delay.
      - STF2 ideal deck.
-     - open
+     - covered in the model by tests/test_model_delay.py: the residue is least at d = 1,
+       28 times below d = 0 and d = 2. The ideal deck is open.
    * - 13
      - The tail fault divided a 1:4 mirror by 5, which cannot be drawn, and a crash of the
        generator does not count as a catch.
@@ -145,7 +148,9 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - minor
      - The model finds the largest reachable step and the input sequence that produces it.
      - Model test of the step size.
-     - open
+     - covered in the model by tests/test_model_step.py: 1.9375 LSB in phi2 at code 4 on a
+       grid of 1/16 LSB, reproduced by its input sequence, and within 2.5 LSB at codes 0 and 7.
+       The settling bench is open.
    * - 15
      - The ratio bench read the AC current at vin, which has no path through Ci and adds Cb,
        so it read 40/24.
