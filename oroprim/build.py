@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from .draw import write_gds
-from .primitives import pair, ring
+from .primitives import mirror, pair, ring, tgate
 from .primitives.netlist import spice
 from .tech import sky130 as tech
 
@@ -13,6 +13,10 @@ CELLS = {
     "pair_nfet": (pair, pair.PairParams()),
     "pair_pfet": (pair, pair.PairParams(device="pfet_01v8", w=16.0, l=1.0, fingers=8)),
     "ring_ptap": (ring, ring.RingParams()),
+    "mirror_nfet": (mirror, mirror.MirrorParams()),
+    "tgate": (tgate, tgate.TgateParams()),
+    # the reference switch with standard devices, for the comparison in the tgate notes
+    "tgate_std": (tgate, tgate.TgateParams(flavour="std")),
     # the smallest fingers the kit allows, so the generator's edge is checked too
     "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
 }

@@ -20,7 +20,7 @@ class MatchedRow:
         return Box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
 
 
-def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5):
+def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5, x=0):
     """Fingers of several devices on one diffusion strip, with gate bars, met2 buses and a ring.
 
     gates names each finger's gate net, "dummy" for a dummy (gate to the body); nets names every
@@ -30,6 +30,11 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
     met1 (a diode connection). The ring is a p-tap ring for n-devices and an n-tap ring in an
     n-well for p-devices.
     """
+    with canvas.group() as group:
+        return _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x)
+
+
+def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x):
     kind = tech.DEVICES[device]["kind"]
     width = nm(w)
     cut = rule("licon.1")
@@ -58,7 +63,7 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
 
     upper = [reach if gate in (top, "dummy") else endcap for gate in gates]
     lower = [reach if gate == bottom else endcap for gate in gates]
-    row = mos.draw_row(canvas, device, w, l, len(gates), top=upper, bottom=lower, m1_span=reach_m1)
+    row = mos.draw_row(canvas, device, w, l, len(gates), x=x, top=upper, bottom=lower, m1_span=reach_m1)
 
     # gate bars
     bars = {top: (width + gap, width + reach)}
@@ -95,10 +100,10 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
         pads.append((side, licon))
 
     # one npc strip on each side, so no two pieces come closer than npc.2
-    for group in ([one for one in contacts if one.bottom > width], [one for one in contacts if one.top < 0]):
-        if group:
-            span = group[0]
-            for one in group[1:]:
+    for side in ([one for one in contacts if one.bottom > width], [one for one in contacts if one.top < 0]):
+        if side:
+            span = side[0]
+            for one in side[1:]:
                 span = span.union(one)
             canvas.rect("npc", span.grow(rule("licon.15")))
 
@@ -122,7 +127,7 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
             canvas.rect("met1", Box(column.left, column.top, column.right, strap.top))
 
     # ring, with the dummy pads tied to it on li
-    inner = canvas.extent.grow(nm(clearance))
+    inner = group.extent.grow(nm(clearance))
     for side, licon in pads:
         overhang = rule("li.5")
         if side == "left":

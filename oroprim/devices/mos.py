@@ -59,6 +59,8 @@ def draw_row(canvas, device, w, l, fingers, x=0, y=0, top=None, bottom=None, m1_
     diffusion = Box(x, y, x + sd + fingers * pitch, y + width)
     canvas.rect("diff", diffusion)
     canvas.rect("nsdm" if kind == "n" else "psdm", diffusion.grow(rule("nsd.5a")))
+    for implant in tech.DEVICES[device]["implants"]:
+        canvas.rect(implant, diffusion.grow(rule("lvtn.4b")))
 
     top = top or [endcap()] * fingers
     bottom = bottom or [endcap()] * fingers

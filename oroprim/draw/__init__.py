@@ -1,5 +1,6 @@
 """Shapes, contacts, via stacks and pin labels on klayout.db, in nanometres on the 5 nm grid."""
 
+import contextlib
 import dataclasses
 
 import klayout.db as db
@@ -70,6 +71,11 @@ class Box:
 
 
 @dataclasses.dataclass
+class Group:
+    extent: Box = None
+
+
+@dataclasses.dataclass
 class Pin:
     name: str
     layer: str
@@ -84,6 +90,7 @@ class Canvas:
         self.cell = layout.create_cell(name)
         self.pins = []
         self.extent = None
+        self.groups = []
 
     def layer(self, name, table=None):
         number, datatype = (table or tech.LAYERS)[name]
@@ -95,7 +102,19 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(box.to_db())
         if name not in ("nsdm", "psdm", "npc", "lvtn", "nwell"):
             self.extent = box if self.extent is None else self.extent.union(box)
+            for group in self.groups:
+                group.extent = box if group.extent is None else group.extent.union(box)
         return box
+
+    @contextlib.contextmanager
+    def group(self):
+        """Collects the extent of what is drawn inside the block, apart from the rest of the cell."""
+        group = Group()
+        self.groups.append(group)
+        try:
+            yield group
+        finally:
+            self.groups.remove(group)
 
     def pin(self, name, layer, box):
         """Labels a port on metal. The port's place in the .subckt order is stored as GDS property 1."""

@@ -71,6 +71,10 @@ RULES = {
     "nsdm.1": 0.38,             # spacing
     "nsdm.2": 0.38,             # width
     "nsd.5a": 0.125,            # enclosure of diffusion and tap
+    "lvtn.1a": 0.38,            # width
+    "lvtn.2": 0.38,             # spacing
+    "lvtn.4b": 0.18,            # enclosure of a gate
+    "lvtn.3a": 0.36,            # spacing to a gate outside it, as Magic's full rules check it
 
     # poly
     "poly.1a": 0.15,            # width
@@ -141,6 +145,8 @@ RULES = {
 DEVICES = {
     "nfet_01v8": {"min_w": 0.42, "min_l": 0.15, "kind": "n", "implants": ()},
     "pfet_01v8": {"min_w": 0.42, "min_l": 0.15, "kind": "p", "implants": ()},
+    "nfet_01v8_lvt": {"min_w": 0.42, "min_l": 0.15, "kind": "n", "implants": ("lvtn",)},
+    "pfet_01v8_lvt": {"min_w": 0.42, "min_l": 0.35, "kind": "p", "implants": ("lvtn",)},
 }
 
 

@@ -1,0 +1,119 @@
+import dataclasses
+
+import hdl21 as h
+import klayout.db as db
+
+from ..devices import mos
+from ..devices.array import draw_matched_row
+from ..draw import Canvas
+from ..tech import sky130 as tech
+from .netlist import finger, kit_device
+
+
+def centroid_order(counts):
+    """A symmetric order of units, so every device has its centroid in the middle of the row.
+
+    Each device's units are split in two equal halves mirrored about the centre; a device with
+    an odd count puts its last unit in the middle, so at most one count may be odd.
+    """
+    odd = [k for k, count in enumerate(counts) if count % 2]
+    if len(odd) > 1:
+        raise ValueError(f"ratios {list(counts)} have more than one odd entry, so no row puts every centroid in the middle")
+    halves = [count // 2 for count in counts]
+    total = sum(halves)
+    placed = [0] * len(counts)
+    left = []
+    for t in range(total):
+        behind = [halves[k] * (t + 1) / total - placed[k] if placed[k] < halves[k] else float("-inf") for k in range(len(counts))]
+        pick = behind.index(max(behind))
+        placed[pick] += 1
+        left.append(pick)
+    return left + odd + left[::-1]
+
+
+@dataclasses.dataclass(frozen=True)
+class MirrorParams:
+    device: str = "nfet_01v8"
+    w: float = 4.0              # one unit, um
+    l: float = 4.0
+    ratios: tuple = (1, 4)      # units of the input device first
+    dummies: int = 1            # dummy fingers at each end
+    diode: bool = True          # the input device's drain drives the gates
+    clearance: float = 0.5      # from the drawn devices to the ring, um
+
+    def __post_init__(self):
+        if len(self.ratios) < 2:
+            raise ValueError("a mirror needs an input and at least one output")
+        for ratio in self.ratios:
+            if not isinstance(ratio, int) or ratio < 1:
+                raise ValueError(f"ratio entry {ratio!r} cannot be placed: every entry is a whole number of units, at least 1")
+        if self.dummies < 1:
+            raise ValueError("a mirror needs at least one dummy finger at each end")
+        mos.check_size(self.device, self.finger_w, self.l)
+        centroid_order(self.ratios)
+
+    @property
+    def finger_w(self):
+        """Each unit is two fingers on either side of its drain."""
+        return round(self.w / 2, 6)
+
+    @property
+    def drains(self):
+        return [f"d{k}" for k in range(len(self.ratios))]
+
+    @property
+    def gate(self):
+        return "d0" if self.diode else "g"
+
+    @property
+    def ports(self):
+        return self.drains + ([] if self.diode else ["g"]) + ["s", "b"]
+
+    def finger_order(self):
+        """The device of every finger from left to right, None for a dummy."""
+        order = []
+        for unit in centroid_order(self.ratios):
+            order += [unit, unit]
+        return [None] * self.dummies + order + [None] * self.dummies
+
+    def diffusion_order(self):
+        nets = ["s"]
+        for k, device in enumerate(self.finger_order()):
+            first_of_unit = device is not None and (k - self.dummies) % 2 == 0
+            nets.append(f"d{device}" if first_of_unit else "s")
+        return nets
+
+
+def netlist(params, name="mirror"):
+    """The mirror as an Hdl21 module, one kit device for each drawn finger."""
+    module = h.Module(name=name)
+    for port in params.ports:
+        module.add(h.Port(name=port))
+    device = kit_device(params.device)
+    nets = params.diffusion_order()
+    for k, owner in enumerate(params.finger_order()):
+        if owner is None:
+            terminals = dict(d=nets[k + 1], g="b", s=nets[k], b="b")
+        else:
+            terminals = dict(d=f"d{owner}", g=params.gate, s="s", b="b")
+        instance = device(finger(params.finger_w, params.l))
+        module.add(instance(**{pin: getattr(module, net) for pin, net in terminals.items()}), name=f"m{k}")
+    return module
+
+
+def layout(params, name="mirror", library=None):
+    library = library or db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, name)
+    gates = ["dummy" if owner is None else params.gate for owner in params.finger_order()]
+    buses = [params.drains[0], "s"] + params.drains[1:]
+    drawn = draw_matched_row(canvas, params.device, params.finger_w, params.l, gates, params.diffusion_order(),
+                             top=params.gate, buses=buses, tied_up=["d0"] if params.diode else [],
+                             clearance=params.clearance)
+    for drain in params.drains:
+        canvas.pin(drain, "met2", drawn.buses[drain])
+    if not params.diode:
+        canvas.pin("g", "met1", drawn.straps["g"])
+    canvas.pin("s", "met2", drawn.buses["s"])
+    canvas.pin("b", "met1", drawn.body)
+    return canvas

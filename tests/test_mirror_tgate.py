@@ -1,0 +1,87 @@
+import pytest
+
+from oroprim.primitives import mirror, tgate
+
+
+def centroid(order, device):
+    places = [k for k, owner in enumerate(order) if owner == device]
+    return sum(places) / len(places)
+
+
+@pytest.mark.parametrize("ratios", [(1, 4), (1, 10), (2, 4, 2), (4, 1), (3, 2, 6)])
+def test_every_device_has_its_centroid_in_the_middle(ratios):
+    order = mirror.centroid_order(ratios)
+    assert [order.count(device) for device in range(len(ratios))] == list(ratios)
+    middle = (len(order) - 1) / 2
+    for device in range(len(ratios)):
+        assert centroid(order, device) == middle
+
+
+@pytest.mark.parametrize("ratios", [(1, 0), (0, 4), (1, -4), (-1, 4), (1, 2.5)])
+def test_ratio_entry_that_cannot_be_placed_is_refused(ratios):
+    with pytest.raises(ValueError, match="cannot be placed"):
+        mirror.MirrorParams(ratios=ratios)
+
+
+def test_two_odd_ratios_are_refused():
+    with pytest.raises(ValueError, match="more than one odd entry"):
+        mirror.MirrorParams(ratios=(1, 3))
+
+
+def test_a_mirror_needs_an_output():
+    with pytest.raises(ValueError, match="at least one output"):
+        mirror.MirrorParams(ratios=(4,))
+
+
+def test_mirror_unit_below_the_kit_minimum_is_refused():
+    # a unit is two fingers, so 0.8 um gives fingers of 0.4 um
+    with pytest.raises(ValueError, match="below the kit's minimum"):
+        mirror.MirrorParams(w=0.8)
+
+
+def test_mirror_netlist_counts_units_and_dummies():
+    params = mirror.MirrorParams(ratios=(1, 10))
+    module = mirror.netlist(params, "mirror_tail")
+    drains = [str(instance.conns["d"].name) for instance in module.instances.values() if instance.conns["g"].name != "b"]
+    assert drains.count("d0") == 2 and drains.count("d1") == 20
+    assert len(module.instances) == 22 + 2 * params.dummies
+
+
+def test_diode_mirror_has_no_gate_port():
+    assert mirror.MirrorParams().ports == ["d0", "d1", "s", "b"]
+    assert mirror.MirrorParams(diode=False).ports == ["d0", "d1", "g", "s", "b"]
+
+
+def test_tgate_flavours_name_the_kit_devices():
+    assert (tgate.TgateParams().nfet, tgate.TgateParams().pfet) == ("nfet_01v8_lvt", "pfet_01v8_lvt")
+    assert (tgate.TgateParams(flavour="std").nfet, tgate.TgateParams(flavour="std").pfet) == ("nfet_01v8", "pfet_01v8")
+
+
+def test_unknown_flavour_is_refused():
+    with pytest.raises(ValueError, match="neither lvt nor std"):
+        tgate.TgateParams(flavour="nokit")
+
+
+def test_low_threshold_pfet_below_its_model_length_is_refused():
+    with pytest.raises(ValueError, match="length 0.3 um is below the kit's minimum of 0.35 um"):
+        tgate.TgateParams(lp=0.3)
+
+
+def test_low_threshold_nfet_below_its_model_width_is_refused():
+    with pytest.raises(ValueError, match="below the kit's minimum of 0.42 um"):
+        tgate.TgateParams(wn=1.6, fingers_n=4, wp=1.6, fingers_p=4)
+
+
+def test_unequal_finger_widths_are_refused():
+    with pytest.raises(ValueError, match="equally wide"):
+        tgate.TgateParams(wn=8.0, fingers_n=2)
+
+
+@pytest.mark.parametrize("fingers", [3, 4])
+def test_tgate_columns_alternate_and_end_on_the_outer_net(fingers):
+    params = tgate.TgateParams(wn=2.0 * fingers, fingers_n=fingers, wp=2.0 * fingers, fingers_p=fingers)
+    gates, nets = params.row("n")
+    assert len(nets) == len(gates) + 1
+    inner = nets[params.dummies:len(nets) - params.dummies]
+    assert all(inner[k] != inner[k + 1] for k in range(len(inner) - 1))
+    assert nets[0] == inner[0] and nets[-1] == inner[-1]
