@@ -34,7 +34,9 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
        L 0.35 um. The reference gate of 8/16 um measures 1.54 kOhm at worst. Switches on the
        integration path are sized to 300 Ohm.
      - tgate_resistance at every corner. settling_error at ss_cold.
-     - open
+     - tgate_resistance covered: 1883 ohm at ss_cold against 2000 ohm on the extracted
+       tgate, and 584 kohm at 0.9 V with standard devices of the same sizes. settling_error at
+       ss_cold is open.
    * - 3
      - The capacitor table gave the DAC 16 units and also four elements of 8. One LSB moves
        2 Ce VR, so 16 drawn units give k = 4 and a gain error of +50 %.
@@ -115,7 +117,8 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - Units of 4/4 um at 20 uA, with a systematic row at every corner and the mismatch row
        at tt.
      - mirror_ratio_error and mirror_ratio_mismatch.
-     - open
+     - covered: mirror_ratio_error is nil at every corner, and mirror_ratio_mismatch reads a
+       3 sigma range of -1.20 % to 1.46 % against 3 % over 30 samples at tt.
    * - 11
      - Between 55 fF and 130 fF of comparator and wiring load on the Q22 summing node moves
        its outer threshold from 1.5 LSB to as much as 1.9 LSB. The untrimmed Cb changes the

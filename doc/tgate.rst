@@ -1,0 +1,85 @@
+Transmission gate
+=================
+
+The transmission-gate primitive draws the n-device row in its p-tap ring beside the p-device
+row in its n-well with an n-tap ring. In each row the fingers alternate between the a and b
+columns, dummy fingers stand at both ends, and the gates join a bar above the diffusion with a
+met1 strap. The a and b buses run on met2 over both rows and across the gap between the rings.
+The two rows must have fingers of equal width, so that their buses line up. Charge-cancelling
+half-size dummy switches are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - a, b
+     - met2
+     - the switched terminals
+   * - en
+     - met1
+     - n-device gates, high for on
+   * - enb
+     - met1
+     - p-device gates, low for on
+   * - vdd
+     - met1
+     - n-well ring, the p-devices' body
+   * - vss
+     - met1
+     - p-tap ring, the n-devices' body
+
+``flavour`` chooses nfet_01v8_lvt and pfet_01v8_lvt ("lvt") or nfet_01v8 and pfet_01v8
+("std"). The generator refuses a low-threshold p-device shorter than 0.35 um and any device
+narrower than 0.42 um, where the kit has no model.
+
+Reference cell and row
+----------------------
+
+tgate has an nfet_01v8_lvt of 8 um (4 fingers) by 0.15 um and a pfet_01v8_lvt of 16 um
+(8 fingers) by 0.35 um. The tgate bench (benches/tgate.sp) turns the switch on, puts 1 mV
+across it and sweeps the signal from 0.45 V to 1.35 V in steps of 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - ff_cold
+   * - largest on-resistance (ohm)
+     - 532
+     - 861
+     - 1883
+     - 357
+     - 319
+
+The limit is 2000 ohm, so ss_cold leaves 6 % of margin. There the largest resistance lies at
+0.84 V, where the n-device has 0.78 V of gate drive and the p-device 0.84 V, each with its
+source well away from its body.
+
+Hand calculation at ss_cold and 0.9 V
+-------------------------------------
+
+benches/study/tgate_devices.sp puts each row alone at 0.9 V with 1 mV across it, gates fully
+on and bodies at their rails, at ss, 1.62 V and -40 C. The n-row conducts 23.1 uS and the
+p-row 616.3 uS, so the gate's resistance is 1 / (23.1 uS + 616.3 uS) = 1564 ohm. The tgate
+bench on the extracted netlist reads 1563.9 ohm at 0.9 V. The two agree to better than 0.1 %,
+as they must, since the extracted netlist adds only capacitance at DC. The comparison shows
+that the cell's devices, finger counts and body connections are the ones intended.
+
+Standard devices
+----------------
+
+The same bench on tgate_std, the reference switch with nfet_01v8 and pfet_01v8 of the same
+sizes, reads 584 kohm at 0.9 V and 1.20 Mohm at worst (0.94 V) at ss, 1.62 V and -40 C, on the
+schematic, about 370 times the low-threshold gate's 1564 ohm. This is why the switches that
+pass signals near mid-supply use the low-threshold devices.
+
+The corner table is from ``signoff run signoff/primitives.toml`` at commit 34048cc. The hand
+calculation and the standard-device run are from ``benches/study/run`` with
+``benches/study/tgate_devices.sp`` and ``benches/study/tgate_std.sp`` at ss, -40 C and
+1.62 V at the same commit.
