@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from .draw import write_gds
-from .primitives import mirror, pair, ring, tgate
+from .primitives import cap_array, mirror, pair, ring, tgate
 from .primitives.netlist import spice
 from .tech import sky130 as tech
 
@@ -15,6 +15,7 @@ CELLS = {
     "ring_ptap": (ring, ring.RingParams()),
     "mirror_nfet": (mirror, mirror.MirrorParams()),
     "tgate": (tgate, tgate.TgateParams()),
+    "cap_array": (cap_array, cap_array.CapArrayParams()),
     # the reference switch with standard devices, for the comparison in the tgate notes
     "tgate_std": (tgate, tgate.TgateParams(flavour="std")),
     # the smallest fingers the kit allows, so the generator's edge is checked too

@@ -28,3 +28,39 @@ def spice(module):
     text = io.StringIO()
     h.netlist(module, text, fmt="spice")
     return text.getvalue()
+
+
+@h.paramclass
+class MimParams:
+    w = h.Param(dtype=h.Scalar, desc="capm width, um", default=decimal.Decimal("1"))
+    l = h.Param(dtype=h.Scalar, desc="capm length, um", default=decimal.Decimal("1"))
+
+
+MIM = h.ExternalModule(
+    name="sky130_fd_pr__cap_mim_m3_1",
+    desc="cap_mim_m3_1, c0 the top plate and c1 the bottom plate",
+    port_list=[h.Inout(name="c0"), h.Inout(name="c1")],
+    paramtype=MimParams,
+)
+
+
+def mim_device(w, l):
+    return MIM(MimParams(w=decimal.Decimal(f"{w:g}"), l=decimal.Decimal(f"{l:g}")))
+
+
+@h.paramclass
+class PolyResParams:
+    w = h.Param(dtype=h.Scalar, desc="body width, um", default=decimal.Decimal("1.41"))
+    l = h.Param(dtype=h.Scalar, desc="body length under the marker, um", default=decimal.Decimal("1"))
+
+
+RES_XHIGH_PO = h.ExternalModule(
+    name="sky130_fd_pr__res_xhigh_po",
+    desc="res_xhigh_po, with sub the body's substrate terminal",
+    port_list=[h.Inout(name="r0"), h.Inout(name="r1"), h.Inout(name="sub")],
+    paramtype=PolyResParams,
+)
+
+
+def poly_resistor(w, l):
+    return RES_XHIGH_PO(PolyResParams(w=decimal.Decimal(f"{w:g}"), l=decimal.Decimal(f"{l:g}")))

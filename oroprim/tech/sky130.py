@@ -31,6 +31,8 @@ LAYERS = {
     "via4": (71, 44),
     "met5": (72, 20),
     "capm": (89, 44),
+    "polyres": (66, 13),
+    "urpm": (79, 20),
 }
 
 # label and pin purposes of the routing layers
@@ -136,9 +138,49 @@ RULES = {
     "m3.4": 0.065,              # enclosure of via2
     "m3.6": 0.24,               # area, um2
 
+    # via3 and met4
+    "via3.1": 0.2,              # size
+    "via3.2": 0.2,              # spacing
+    "via3.4": 0.06,             # met3 enclosure
+    "via3.5": 0.09,             # met3 enclosure on two opposite sides
+    "m4.1": 0.3,                # width
+    "m4.2": 0.3,                # spacing
+    "m4.3": 0.065,              # enclosure of via3
+
+    # MiM capacitor
+    "capm.1": 1.0,              # width
+    "capm.2a": 0.84,            # spacing
+    "capm.2b": 1.2,             # spacing of bottom plates
+    "capm.3": 0.14,             # met3 enclosure of capm
+    "capm.4": 0.14,             # capm enclosure of via3
+    "capm.8": 0.14,             # via2 to capm, with Magic's via2 contact of 0.04 around the cut
+    "capm.11": 1.34,            # unrelated met3 to capm, as Magic's full rules check it
+
     # latch-up
     "LU.2": 15.0,               # n-diffusion to the nearest p-tap
     "LU.3": 15.0,               # p-diffusion to the nearest n-tap
+
+    # precision poly resistor
+    # rpm.1b to rpm.1f are the only widths, and rpm.1g to rpm.1k count the licons in each head
+    "rpm.1b": 0.35,
+    "rpm.1c": 0.69,
+    "rpm.1d": 1.41,
+    "rpm.1e": 2.85,
+    "rpm.1f": 5.73,
+    "rpm.1g": 1,
+    "rpm.1h": 1,
+    "rpm.1i": 2,
+    "rpm.1j": 4,
+    "rpm.1k": 8,
+    "rpm.3": 0.2,               # urpm enclosure of the resistor
+    "rpm.4": 0.11,              # psdm enclosure of the resistor
+    "rpm.5": 0.095,             # npc enclosure of the resistor
+    "urpm.1a": 1.27,            # width
+    "urpm.2": 0.84,             # spacing
+    "poly.9": 0.48,             # resistor to other poly, diffusion or tap
+    "licon.1b": 0.19,           # slot width in a resistor head
+    "licon.1c": 2.0,            # slot length in a resistor head
+    "licon.2c": 0.51,           # spacing of slots side by side
 }
 
 # smallest drawn channel of each device the library draws, from the kit's model bins
