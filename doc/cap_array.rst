@@ -71,8 +71,9 @@ trim_min_step_pct is the smallest step between adjacent trim codes in % of a.
 
 cap_ratio_error read a mean of 0.090 %, a sigma of 0.035 % and a 3 sigma range of -0.016 % to
 0.195 % over 30 mismatch samples at tt, against plus or minus 0.5 %. Without mismatch the ratio
-reads 0.079 % at tt. That part comes from the routing, because a's and b's tracks pass over
-and under different neighbours.
+reads 0.079 % at tt. That part comes from the routing: the extracted netlist holds 6.76 fF of
+wiring between a and ta and 6.32 fF between b and tb, because their tracks pass over and under
+different neighbours, and the difference of 0.44 fF is 0.079 % of a group.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -102,7 +103,7 @@ typical capacitance, 2.23 fF/um2 and 0.245 um at the high corner, and 1.78 fF/um
      - 1.4 %
 
 The bench reads about 0.4 fF more per unit than the model, which is the extracted wiring of
-a's plates and tracks to ta. The kit's mismatch of 0.47 % over the square root of
+6.76 fF between a and ta shared over 16 units. The kit's mismatch of 0.47 % over the square root of
 (w + dw)(l + dw) gives 0.113 % for one unit, 0.028 % for a group of 16 and 0.040 % for the ratio
 of two groups. The bench's sigma of 0.035 % lies 12 % below it.
 
