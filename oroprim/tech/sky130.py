@@ -156,6 +156,10 @@ RULES = {
     "capm.8": 0.14,             # via2 to capm, with Magic's via2 contact of 0.04 around the cut
     "capm.11": 1.34,            # unrelated met3 to capm, as Magic's full rules check it
 
+    # guard rings, the project's own rules
+    "ring.distance": 2.0,       # largest space from a guarded device to its ring's inner edge
+    "ring.gap": 0.0,            # largest opening a guard ring may have
+
     # latch-up
     "LU.2": 15.0,               # n-diffusion to the nearest p-tap
     "LU.3": 15.0,               # p-diffusion to the nearest n-tap

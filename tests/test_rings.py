@@ -1,0 +1,158 @@
+import pathlib
+
+import klayout.db as db
+import pytest
+
+from oroprim.checks import rings
+from oroprim.devices.taps import draw_tap_ring
+from oroprim.draw import Box, Canvas, write_gds
+from oroprim.tech import sky130 as tech
+
+
+def device(canvas, box):
+    canvas.rect("diff", box)
+    canvas.rect("nsdm", box.grow(125))
+
+
+def open_ring(canvas, inner, gap, width=410):
+    """A p-tap ring with its top side cut by a gap of the given nm."""
+    draw_tap_ring(canvas, "p", inner, width / 1000)
+    layout, cell = canvas.layout, canvas.cell
+    if gap:
+        middle = inner.center_x // 5 * 5
+        cut = db.Region(db.Box(middle, inner.top, middle + gap, inner.top + width))
+        for name in ("tap", "psdm"):
+            index = layout.layer(*tech.LAYERS[name])
+            kept = db.Region(cell.shapes(index)) - cut
+            cell.shapes(index).clear()
+            cell.shapes(index).insert(kept)
+
+
+def write(tmp_path, name, draw):
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    canvas = Canvas(layout, name)
+    draw(canvas)
+    path = tmp_path / f"{name}.gds"
+    write_gds(layout, path)
+    return path
+
+
+def finding(path, name, group="dev"):
+    layout, cell = rings.load(path, name)
+    return rings.check_group(layout, cell, rings.Group(name, group, "p"))
+
+
+def test_closed_ring_at_the_distance_limit_passes(tmp_path):
+    inside = Box(0, 0, 2000, 1000)
+    path = write(tmp_path, "at_limit", lambda canvas: (device(canvas, inside), open_ring(canvas, inside.grow(2000), 0)))
+    found = finding(path, "at_limit")
+    assert found.passed and found.distance == pytest.approx(2.0)
+
+
+def test_ring_just_farther_than_the_limit_fails(tmp_path):
+    inside = Box(0, 0, 2000, 1000)
+    path = write(tmp_path, "too_far", lambda canvas: (device(canvas, inside), open_ring(canvas, inside.grow(2005), 0)))
+    found = finding(path, "too_far")
+    assert not found.passed and found.distance == pytest.approx(2.005)
+    assert "guard ring missing" in str(found)
+
+
+def test_ring_with_a_gap_just_wider_than_the_limit_fails(tmp_path):
+    inside = Box(0, 0, 2000, 1000)
+    path = write(tmp_path, "gap", lambda canvas: (device(canvas, inside), open_ring(canvas, inside.grow(1000), 5)))
+    found = finding(path, "gap")
+    assert found.distance is None and "guard ring missing" in str(found)
+
+
+def test_ring_of_four_touching_sides_is_closed(tmp_path):
+    # draw_tap_ring draws four sides that meet, so a gap of 0 is the limit itself
+    inside = Box(0, 0, 2000, 1000)
+    path = write(tmp_path, "touching", lambda canvas: (device(canvas, inside), open_ring(canvas, inside.grow(1000), 0)))
+    assert finding(path, "touching").passed
+
+
+def test_n_tap_ring_does_not_guard_n_devices(tmp_path):
+    inside = Box(0, 0, 2000, 1000)
+
+    def draw(canvas):
+        device(canvas, inside)
+        draw_tap_ring(canvas, "n", inside.grow(1000))
+    path = write(tmp_path, "wrong_tap", draw)
+    assert finding(path, "wrong_tap").distance is None
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_worse_of_two_groups_is_reported_in_either_order(tmp_path, order):
+    near, far = Box(0, 0, 1000, 1000), Box(10000, 0, 11000, 1000)
+
+    def draw(canvas):
+        device(canvas, near)
+        device(canvas, far)
+        open_ring(canvas, near.grow(1000), 0)
+        open_ring(canvas, far.grow(1500), 0)
+    path = write(tmp_path, "two", draw)
+    layout, cell = rings.load(path, "two")
+    boxes = {"near": (-0.5, -0.5, 1.5, 1.5), "far": (9.5, -0.5, 11.5, 1.5)}
+    findings = [rings.check_group(layout, cell, rings.Group("two", name, "p", boxes[name])) for name in order]
+    assert rings.worst(findings).group.name == "far"
+    assert rings.worst(findings).distance == pytest.approx(1.5)
+
+
+def test_missing_ring_is_worse_than_any_distance(tmp_path):
+    one = rings.Finding(rings.Group("c", "a", "p"), 1.9, 2.0, (0, 0))
+    two = rings.Finding(rings.Group("c", "b", "p"), None, 2.0, (0, 0))
+    assert rings.worst([one, two]) is two and rings.worst([two, one]) is two
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such GDS"):
+        rings.load(tmp_path / "absent.gds", "absent")
+
+
+def test_gds_without_the_cell_fails(tmp_path):
+    path = write(tmp_path, "other", lambda canvas: device(canvas, Box(0, 0, 1000, 1000)))
+    with pytest.raises(ValueError, match="holds no cell pair_nfet"):
+        rings.load(path, "pair_nfet")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream at all")
+    with pytest.raises(ValueError, match="not a readable GDS"):
+        rings.load(path, "garbled")
+
+
+def test_cell_without_devices_fails(tmp_path):
+    path = write(tmp_path, "empty", lambda canvas: draw_tap_ring(canvas, "p", Box(0, 0, 1000, 1000)))
+    with pytest.raises(ValueError, match="no n-diffusion to guard"):
+        finding(path, "empty")
+
+
+@pytest.mark.parametrize("text", ["gds = 'x'\n", "[[group]]\ncell='a'\nname='b'\ntap='p'\n", "gds = 'x'\n[[group]]\ncell='a'\nname='b'\ntap='q'\n",
+                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\n", "gds = = 'x'\n"])
+def test_garbled_list_fails(tmp_path, text):
+    path = tmp_path / "list.toml"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        rings.read_list(path)
+
+
+def test_command_reports_a_missing_ring_and_fails(tmp_path, capsys):
+    inside = Box(0, 0, 2000, 1000)
+    write(tmp_path, "bare", lambda canvas: device(canvas, inside))
+    listing = tmp_path / "list.toml"
+    listing.write_text('gds = "{cell}.gds"\n[[group]]\ncell = "bare"\nname = "dev"\ntap = "p"\n')
+    assert rings.main([str(listing), "--root", str(tmp_path)]) == 1
+    assert "guard ring missing: bare/dev" in capsys.readouterr().out
+
+
+def test_command_fails_to_run_on_a_missing_list(tmp_path, capsys):
+    assert rings.main([str(tmp_path / "absent.toml")]) == 2
+    assert "failed to run" in capsys.readouterr().out
+
+
+def test_reference_cells_are_guarded(built):
+    pattern, groups = rings.read_list(pathlib.Path(__file__).parent.parent / "signoff" / "rings.toml")
+    findings = rings.check("gds/{cell}.gds", groups, built)
+    assert all(finding.passed for finding in findings), [str(finding) for finding in findings if not finding.passed]
