@@ -33,6 +33,7 @@ LAYERS = {
     "capm": (89, 44),
     "polyres": (66, 13),
     "urpm": (79, 20),
+    "pnpid": (82, 44),
 }
 
 # label and pin purposes of the routing layers
@@ -185,6 +186,12 @@ RULES = {
     "licon.1b": 0.19,           # slot width in a resistor head
     "licon.1c": 2.0,            # slot length in a resistor head
     "licon.2c": 0.51,           # spacing of slots side by side
+    "psdm.1": 0.38,             # spacing
+
+    # deep n-well
+    "nwell.5a": 0.4,            # nwell beyond the dnwell edge, as Magic's full rules name it
+    "nwell.6": 1.03,            # dnwell enclosure of a hole in the nwell
+    "dnwell.1": 3.0,            # width, as the KLayout deck names it
 }
 
 # smallest drawn channel of each device the library draws, from the kit's model bins
