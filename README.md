@@ -37,6 +37,8 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 | oroprim/draw | shapes, contacts, via stacks and pin labels |
 | oroprim/devices | own-drawn MOS rows and tap rings |
 | oroprim/primitives | the primitives and their reference cells |
+| oroprim/model | behavioural model of the stage and the cascade |
+| oroprim/checks | the guard-ring rule check |
 | benches | ngspice decks |
 | signoff | configurations, copies of the locked limits, open items |
 | tests | pytest suite, cases/, fixtures/, faults/ and misses.md |
