@@ -33,4 +33,5 @@ with its ``cell``, ``name``, ``tap`` (p or n) and an optional ``box`` of
 
 The fault ring_deleted of the primitives' configuration deletes the tap of pair_nfet's ring in
 a copy of the built GDS, and the check must then fail with "guard ring missing". On the clean
-build every listed group lies 1.19 um to 1.30 um inside its ring.
+build every listed group lies 1.19 um to 1.30 um inside its ring, in the run of the command at
+commit cce9db6.
