@@ -7,7 +7,7 @@ from ..devices import mos
 from ..devices.array import draw_matched_row
 from ..draw import Canvas
 from ..tech import sky130 as tech
-from .netlist import finger, kit_device
+from .netlist import add_fingers
 
 
 def centroid_order(counts):
@@ -89,15 +89,14 @@ def netlist(params, name="mirror"):
     module = h.Module(name=name)
     for port in params.ports:
         module.add(h.Port(name=port))
-    device = kit_device(params.device)
     nets = params.diffusion_order()
+    terminals = []
     for k, owner in enumerate(params.finger_order()):
         if owner is None:
-            terminals = dict(d=nets[k + 1], g="b", s=nets[k], b="b")
+            terminals.append(dict(d=nets[k + 1], g="b", s=nets[k], b="b"))
         else:
-            terminals = dict(d=f"d{owner}", g=params.gate, s="s", b="b")
-        instance = device(finger(params.finger_w, params.l))
-        module.add(instance(**{pin: getattr(module, net) for pin, net in terminals.items()}), name=f"m{k}")
+            terminals.append(dict(d=f"d{owner}", g=params.gate, s="s", b="b"))
+    add_fingers(module, params.device, params.finger_w, params.l, terminals)
     return module
 
 

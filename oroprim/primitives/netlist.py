@@ -23,6 +23,14 @@ def finger(w, l):
     return sky130.Sky130MosParams(w=decimal.Decimal(f"{w:g}"), l=decimal.Decimal(f"{l:g}"), nf=1, m=1)
 
 
+def add_fingers(module, device, w, l, terminals, prefix="m"):
+    """One kit device for each drawn finger; terminals names each finger's d, g, s and b nets."""
+    for k, nets in enumerate(terminals):
+        instance = kit_device(device)(finger(w, l))
+        module.add(instance(**{pin: getattr(module, net) for pin, net in nets.items()}), name=f"{prefix}{k}")
+    return module
+
+
 def spice(module):
     """The module as a SPICE subcircuit, the same text on every run."""
     text = io.StringIO()
@@ -64,3 +72,14 @@ RES_XHIGH_PO = h.ExternalModule(
 
 def poly_resistor(w, l):
     return RES_XHIGH_PO(PolyResParams(w=decimal.Decimal(f"{w:g}"), l=decimal.Decimal(f"{l:g}")))
+
+
+PNP = h.ExternalModule(
+    name="sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    desc="pnp_05v5 of 3.40 um by 3.40 um emitter, c the substrate",
+    port_list=[h.Inout(name="c"), h.Inout(name="b"), h.Inout(name="e")],
+)
+
+
+def pnp_device():
+    return PNP()

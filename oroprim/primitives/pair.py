@@ -7,7 +7,7 @@ from ..devices import mos
 from ..devices.array import draw_matched_row
 from ..draw import Canvas
 from ..tech import sky130 as tech
-from .netlist import finger, kit_device
+from .netlist import add_fingers
 
 PORTS = ["da", "db", "ga", "gb", "s", "b"]
 
@@ -66,16 +66,15 @@ def netlist(params, name="pair"):
     module = h.Module(name=name)
     for port in PORTS:
         module.add(h.Port(name=port))
-    device = kit_device(params.device)
     nets = params.diffusion_order()
+    terminals = []
     for k, gate in enumerate(params.gate_order()):
         if gate == "dummy":
-            terminals = dict(d=nets[k + 1], g="b", s=nets[k], b="b")
+            terminals.append(dict(d=nets[k + 1], g="b", s=nets[k], b="b"))
         else:
             drain = nets[k + 1] if nets[k + 1] != "s" else nets[k]
-            terminals = dict(d=drain, g="g" + gate.lower(), s="s", b="b")
-        instance = device(finger(params.finger_w, params.l))
-        module.add(instance(**{pin: getattr(module, net) for pin, net in terminals.items()}), name=f"m{k}")
+            terminals.append(dict(d=drain, g="g" + gate.lower(), s="s", b="b"))
+    add_fingers(module, params.device, params.finger_w, params.l, terminals)
     return module
 
 

@@ -7,7 +7,7 @@ from ..devices import mos
 from ..devices.array import draw_matched_row
 from ..draw import Box, Canvas, nm, rule
 from ..tech import sky130 as tech
-from .netlist import finger, kit_device
+from .netlist import add_fingers
 
 PORTS = ["a", "b", "en", "enb", "vdd", "vss"]
 FLAVOURS = {"lvt": ("nfet_01v8_lvt", "pfet_01v8_lvt"), "std": ("nfet_01v8", "pfet_01v8")}
@@ -65,10 +65,8 @@ def netlist(params, name="tgate"):
     for kind, device, w, l, fingers, body in (("n", params.nfet, params.wn, params.ln, params.fingers_n, "vss"),
                                               ("p", params.pfet, params.wp, params.lp, params.fingers_p, "vdd")):
         gates, nets = params.row(kind)
-        for k, gate in enumerate(gates):
-            terminals = dict(d=nets[k + 1], g=body if gate == "dummy" else gate, s=nets[k], b=body)
-            instance = kit_device(device)(finger(round(w / fingers, 6), l))
-            module.add(instance(**{pin: getattr(module, net) for pin, net in terminals.items()}), name=f"m{kind}{k}")
+        terminals = [dict(d=nets[k + 1], g=body if gate == "dummy" else gate, s=nets[k], b=body) for k, gate in enumerate(gates)]
+        add_fingers(module, device, round(w / fingers, 6), l, terminals, prefix=f"m{kind}")
     return module
 
 
