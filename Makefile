@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study lock clean
+.PHONY: all build test pytest signoff study study-dnw lock clean
 
 all: build
 
@@ -40,6 +40,11 @@ study: build
 	  sed 1d benches/study/tap_pairing.sp; } > build/study/tap_pairing.sp
 	ngspice -b build/study/tap_pairing.sp > build/study/tap_pairing.log 2>&1
 	grep -E '^(tap_v|-?[0-9])' build/study/tap_pairing.log
+
+# the kit's DRC on a deep n-well without its n-well ring
+study-dnw: build
+	$(PY) benches/study/dnw_nowell.py
+	signoff run benches/study/dnw_nowell.toml --only drc -v || true
 
 # copies the locked specification; CI reads the committed copies
 lock:

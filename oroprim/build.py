@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 from .draw import write_gds
-from .primitives import cap_array, mirror, pair, res_array, ring, tgate
+from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from .primitives.netlist import spice
 from .tech import sky130 as tech
 
@@ -17,6 +17,8 @@ CELLS = {
     "tgate": (tgate, tgate.TgateParams()),
     "cap_array": (cap_array, cap_array.CapArrayParams()),
     "res_array": (res_array, res_array.ResArrayParams()),
+    "pnp_array": (pnp_array, pnp_array.PnpArrayParams()),
+    "ring_dnw": (ring_dnw, ring_dnw.DnwRingParams()),
     # the reference switch with standard devices, for the comparison in the tgate notes
     "tgate_std": (tgate, tgate.TgateParams(flavour="std")),
     # the smallest fingers the kit allows, so the generator's edge is checked too

@@ -192,6 +192,10 @@ RULES = {
     "nwell.5a": 0.4,            # nwell beyond the dnwell edge, as Magic's full rules name it
     "nwell.6": 1.03,            # dnwell enclosure of a hole in the nwell
     "dnwell.1": 3.0,            # width, as the KLayout deck names it
+
+    # wide metal
+    "m1.3ab": 0.28,             # spacing of met1 wider than 3 um
+    "m2.3ab": 0.28,             # spacing of met2 wider than 3 um
 }
 
 # smallest drawn channel of each device the library draws, from the kit's model bins
