@@ -21,6 +21,8 @@ CELLS = {
     "ring_dnw": (ring_dnw, ring_dnw.DnwRingParams()),
     # the reference switch with standard devices, for the comparison in the tgate notes
     "tgate_std": (tgate, tgate.TgateParams(flavour="std")),
+    # the reference switch with its half-size cancelling switches
+    "tgate_cancel": (tgate, tgate.TgateParams(cancel=True)),
     # the smallest fingers the kit allows, so the generator's edge is checked too
     "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
 }

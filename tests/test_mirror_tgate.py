@@ -85,3 +85,32 @@ def test_tgate_columns_alternate_and_end_on_the_outer_net(fingers):
     inner = nets[params.dummies:len(nets) - params.dummies]
     assert all(inner[k] != inner[k + 1] for k in range(len(inner) - 1))
     assert nets[0] == inner[0] and nets[-1] == inner[-1]
+
+
+def test_cancelling_switches_need_even_finger_counts():
+    with pytest.raises(ValueError, match="even finger count"):
+        tgate.TgateParams(cancel=True, wn=6.0, fingers_n=3, wp=6.0, fingers_p=3)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_cancelling_row_is_half_the_switch_on_each_side(kind):
+    params = tgate.TgateParams(cancel=True)
+    gates, nets = params.cancel_row(kind)
+    switch = params.fingers_n if kind == "n" else params.fingers_p
+    clock = "enb" if kind == "n" else "en"
+    assert len(nets) == len(gates) + 1
+    assert gates.count(clock) == switch and gates.count("off") == 1
+    off = gates.index("off")
+    assert nets[off] == "a" and nets[off + 1] == "b"
+    for k, gate in enumerate(gates):
+        if gate == clock:
+            assert nets[k] == nets[k + 1]
+    assert sum(1 for k, gate in enumerate(gates) if gate == clock and nets[k] == "a") == switch // 2
+
+
+def test_cancelling_netlist_adds_the_two_rows():
+    plain = tgate.netlist(tgate.TgateParams(), "tgate")
+    cancelled = tgate.netlist(tgate.TgateParams(cancel=True), "tgate_cancel")
+    params = tgate.TgateParams()
+    rows = 2 * params.dummies + 1
+    assert len(cancelled.instances) - len(plain.instances) == params.fingers_n + params.fingers_p + 2 * rows

@@ -13,6 +13,13 @@ class MatchedRow:
     buses: dict      # column net: its met2 bus
     inner: Box       # the ring's inner edge
     outer: Box       # the ring's outer edge
+    pads: list = dataclasses.field(default_factory=list)   # (side, licon) of the dummy gate pads
+
+    def moved(self, dx, dy):
+        return MatchedRow(self.row, {net: box.moved(dx, dy) for net, box in self.straps.items()},
+                          {net: box.moved(dx, dy) for net, box in self.buses.items()},
+                          self.inner and self.inner.moved(dx, dy), self.outer and self.outer.moved(dx, dy),
+                          [(side, licon.moved(dx, dy)) for side, licon in self.pads])
 
     @property
     def body(self):
@@ -20,7 +27,7 @@ class MatchedRow:
         return Box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
 
 
-def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5, x=0):
+def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5, x=0, ring=True):
     """Fingers of several devices on one diffusion strip, with gate bars, met2 buses and a ring.
 
     gates names each finger's gate net, "dummy" for a dummy (gate to the body); nets names every
@@ -28,13 +35,28 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
     net bottom one below it. Every column lands by one via on the met2 bus of its net, in the
     order buses gives from the bottom. Columns of a net in tied_up reach up to the top strap on
     met1 (a diode connection). The ring is a p-tap ring for n-devices and an n-tap ring in an
-    n-well for p-devices.
+    n-well for p-devices. Without ring, the caller closes one ring around several rows.
     """
     with canvas.group() as group:
-        return _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x)
+        return _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring)
 
 
-def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x):
+def close_ring(canvas, extent, kind, pads, clearance=0.5):
+    """The ring around extent, with every dummy gate pad tied to it on li. Returns its inner and outer edges."""
+    inner = extent.grow(nm(clearance))
+    overhang = rule("li.5")
+    for side, licon in pads:
+        if side == "left":
+            canvas.rect("li", Box(inner.left, licon.bottom - overhang, licon.right + overhang, licon.top + overhang))
+        else:
+            canvas.rect("li", Box(licon.left - overhang, licon.bottom - overhang, inner.right, licon.top + overhang))
+    outer = draw_tap_ring(canvas, "p" if kind == "n" else "n", inner)
+    if kind == "p":
+        canvas.rect("nwell", outer.grow(rule("difftap.10")))
+    return inner, outer
+
+
+def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring):
     kind = tech.DEVICES[device]["kind"]
     width = nm(w)
     cut = rule("licon.1")
@@ -74,7 +96,10 @@ def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up,
         own = [row.fingers[k] for k, gate in enumerate(gates) if gate == net]
         if not own:
             raise ValueError(f"no finger has the gate {net}")
-        poly = canvas.rect("poly", Box(own[0].left, y0, own[-1].right, y1))
+        # a bar over one short finger is widened about it, so its contact fits
+        middle = (own[0].left + own[-1].right) // 2
+        left = min(own[0].left, snap(middle - bar // 2))
+        poly = canvas.rect("poly", Box(left, y0, max(own[-1].right, left + bar), y1))
         inner = Box(poly.left + rule("licon.8a"), y0 + rule("licon.8a"), poly.right - rule("licon.8a"), y1 - rule("licon.8a"))
         licons = cut_row(canvas, "licon", inner, cut, rule("licon.2"), along="x")
         contacts += licons
@@ -126,15 +151,7 @@ def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up,
                 raise ValueError(f"column of {owner} lies beyond the gate strap it should reach")
             canvas.rect("met1", Box(column.left, column.top, column.right, strap.top))
 
-    # ring, with the dummy pads tied to it on li
-    inner = group.extent.grow(nm(clearance))
-    for side, licon in pads:
-        overhang = rule("li.5")
-        if side == "left":
-            canvas.rect("li", Box(inner.left, licon.bottom - overhang, licon.right + overhang, licon.top + overhang))
-        else:
-            canvas.rect("li", Box(licon.left - overhang, licon.bottom - overhang, inner.right, licon.top + overhang))
-    outer = draw_tap_ring(canvas, "p" if kind == "n" else "n", inner)
-    if kind == "p":
-        canvas.rect("nwell", outer.grow(rule("difftap.10")))
-    return MatchedRow(row, straps, metals, inner, outer)
+    if not ring:
+        return MatchedRow(row, straps, metals, None, None, pads)
+    inner, outer = close_ring(canvas, group.extent, kind, pads, clearance)
+    return MatchedRow(row, straps, metals, inner, outer, pads)

@@ -70,7 +70,7 @@ class Box:
         return db.Box(self.left, self.bottom, self.right, self.top)
 
 
-@dataclasses.dataclass
+@dataclasses.dataclass(eq=False)
 class Group:
     extent: Box = None
 
@@ -105,6 +105,19 @@ class Canvas:
             for group in self.groups:
                 group.extent = box if group.extent is None else group.extent.union(box)
         return box
+
+    def insert(self, other, dx, dy):
+        """Copies every shape of another canvas in flat, moved by dx and dy; its pins are not kept."""
+        for index in other.layout.layer_indexes():
+            info = other.layout.get_info(index)
+            name = next((key for key, value in tech.LAYERS.items() if value == (info.layer, info.datatype)), None)
+            if name is None:
+                raise ValueError(f"layer {info.layer}/{info.datatype} of {other.cell.name} is no drawing layer")
+            for shape in other.cell.shapes(index).each():
+                box = shape.bbox()
+                if not shape.is_box():
+                    raise ValueError(f"{other.cell.name} holds a shape that is not a box")
+                self.rect(name, Box(box.left, box.bottom, box.right, box.top).moved(dx, dy))
 
     @contextlib.contextmanager
     def group(self):
@@ -174,8 +187,9 @@ VIAS = {
     "mcon": ("li", "met1", "ct.1", "ct.2", None, "m1.5"),
     "via": ("met1", "met2", "via.1a", "via.2", "via.5a", "m2.5"),
     "via2": ("met2", "met3", "via2.1a", "via2.2", "via2.5", "m3.4"),
+    "via3": ("met3", "met4", "via3.1", "via3.2", "via3.5", "m4.3"),
 }
-STACK = ["li", "met1", "met2", "met3"]
+STACK = ["li", "met1", "met2", "met3", "met4"]
 
 
 def via(canvas, cut, box):
@@ -197,7 +211,7 @@ def via(canvas, cut, box):
 
 def via_stack(canvas, box, low, high):
     """Connects metal low to metal high inside box, one via layer at a time."""
-    cuts = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2"}
+    cuts = {("li", "met1"): "mcon", ("met1", "met2"): "via", ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
     first, last = STACK.index(low), STACK.index(high)
     for lower, upper in zip(STACK[first:last], STACK[first + 1:last + 1]):
         via(canvas, cuts[lower, upper], box)
