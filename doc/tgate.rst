@@ -5,8 +5,7 @@ The transmission-gate primitive draws the n-device row in its p-tap ring beside 
 row in its n-well with an n-tap ring. In each row the fingers alternate between the a and b
 columns, dummy fingers stand at both ends, and the gates join a bar above the diffusion with a
 met1 strap. The a and b buses run on met2 over both rows and across the gap between the rings.
-The two rows must have fingers of equal width, so that their buses line up. Charge-cancelling
-half-size dummy switches are not drawn yet.
+The two rows must have fingers of equal width, so that their buses line up.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +28,13 @@ half-size dummy switches are not drawn yet.
    * - vss
      - met1
      - p-tap ring, the n-devices' body
+
+With ``cancel`` set, each ring also holds a cancelling row below the switch row: half the
+switch's fingers with both sides on a and the other half with both sides on b, gated by the
+complementary clock, so they take up the channel charge that the switch releases as it opens.
+One finger between the two halves, with its gate on the body, is always off. The a and b buses
+of the two rows meet on met3 near the left end, and met4 carries each cancelling row's gate to
+the other side's gate strap. Both rows need even finger counts.
 
 ``flavour`` chooses nfet_01v8_lvt and pfet_01v8_lvt ("lvt") or nfet_01v8 and pfet_01v8
 ("std"). The generator refuses a low-threshold p-device shorter than 0.35 um and any device
@@ -78,6 +84,33 @@ The same bench on tgate_std, the reference switch with nfet_01v8 and pfet_01v8 o
 sizes, reads 584 kohm at 0.9 V and 1.20 Mohm at worst (0.94 V) at ss, 1.62 V and -40 C, on the
 schematic, about 370 times the low-threshold gate's 1564 ohm. This is why the switches that
 pass signals near mid-supply use the low-threshold devices.
+
+Charge injection
+----------------
+
+tgate_cancel is the reference switch with its cancelling rows. benches/study/tgate_injection.sp
+holds 1 pF on b of each switch, drives a from an ideal source, opens both switches at 10 ns with
+100 ps edges and reads the step of the held voltage 9 ns later, at tt on the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal (V)
+     - tgate (mV)
+     - tgate_cancel (mV)
+   * - 0.45
+     - -5.75
+     - 0.09
+   * - 0.9
+     - 2.09
+     - -0.03
+   * - 1.35
+     - 14.48
+     - -0.31
+
+The figures are from ``benches/study/run benches/study/tgate_injection.sp tt 27 1.8`` with the
+two schematic netlists, at commit 383137e. tgate_cancel is clean in DRC and LVS in the same
+sign-off run and has no bench of its own.
 
 The corner table is from ``signoff run signoff/primitives.toml`` at commit 34048cc. The hand
 calculation and the standard-device run are from ``benches/study/run`` with
