@@ -4,7 +4,7 @@ from ..draw import Box, cut_grid, nm, rule, via
 from .taps import RING_WIDTH, draw_tap_ring
 
 # emitter sides of the kit's pnp_05v5 models, in um, and of those the library draws.
-# Magic tells the models apart by the emitter's area, 11.55 to 11.57 um2 for the 3.40 um one.
+# magic tells the models apart by the emitter area, 11.55 to 11.57 um2 for the 3.40 um one.
 KIT_EMITTERS = (0.68, 3.40)
 DRAWN_EMITTERS = (3.40,)
 
