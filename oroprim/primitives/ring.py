@@ -5,7 +5,7 @@ import klayout.db as db
 
 from ..devices import mos
 from ..devices.taps import RING_WIDTH, draw_tap_ring
-from ..draw import Box, Canvas, cut_row, nm, rule, snap
+from ..draw import Box, Canvas, nm, rule, snap
 from ..tech import sky130 as tech
 from .netlist import finger, kit_device
 

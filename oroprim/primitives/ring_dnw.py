@@ -6,7 +6,6 @@ from ..devices.taps import RING_WIDTH, draw_tap_ring, ring_sides
 from ..draw import nm, rule, snap
 from ..tech import sky130 as tech
 from . import ring
-from .netlist import finger, kit_device
 
 PORTS = ["d", "g", "s", "b", "dnw"]
 
@@ -35,11 +34,9 @@ class DnwRingParams:
 
 
 def netlist(params, name="ring_dnw"):
-    module = h.Module(name=name)
-    for port in PORTS:
-        module.add(h.Port(name=port))
-    device = kit_device(params.device)(finger(params.w, params.l))
-    module.add(device(d=module.d, g=module.g, s=module.s, b=module.b), name="m0")
+    """The enclosed device as in ring_ptap, with the deep n-well's port last."""
+    module = ring.netlist(params.inner(), name)
+    module.add(h.Port(name="dnw"))
     return module
 
 
