@@ -1,5 +1,3 @@
-import filecmp
-
 import klayout.db as db
 import pytest
 
@@ -10,9 +8,8 @@ from oroprim.tech import sky130 as tech
 
 from .conftest import labelled_pins, subckt_ports
 
+# the reference cells are in build.CELLS, where test_cells checks their ports and rebuilds
 CELLS = {
-    "pnp_array": (pnp_array, pnp_array.PnpArrayParams()),
-    "ring_dnw": (ring_dnw, ring_dnw.DnwRingParams()),
     "pnp_array_5": (pnp_array, pnp_array.PnpArrayParams(side=5)),
 }
 
@@ -39,15 +36,6 @@ def test_netlist_ports_follow_the_labelled_pins(cells, tmp_path, name):
     build.build(name, tmp_path)
     netlist = (tmp_path / "netlist" / f"{name}.spice").read_text()
     assert subckt_ports(netlist, name) == labelled_pins(tmp_path / "gds" / f"{name}.gds", name)
-
-
-@pytest.mark.parametrize("name", sorted(CELLS))
-def test_rebuild_is_byte_identical(cells, tmp_path, name):
-    build.build(name, tmp_path / "first")
-    build.build(name, tmp_path / "second")
-    for kind, suffix in (("gds", "gds"), ("netlist", "spice")):
-        assert filecmp.cmp(tmp_path / "first" / kind / f"{name}.{suffix}",
-                           tmp_path / "second" / kind / f"{name}.{suffix}", shallow=False)
 
 
 def test_array_ports_and_devices():

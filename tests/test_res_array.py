@@ -1,5 +1,3 @@
-import filecmp
-
 import klayout.db as db
 import pytest
 
@@ -11,8 +9,8 @@ from oroprim.tech import sky130 as tech
 
 from .conftest import labelled_pins, subckt_ports
 
+# the reference cell is in build.CELLS, where test_cells checks its ports and rebuilds
 VARIANTS = {
-    "res_array": res_array.ResArrayParams(),
     "res_array_three_taps": res_array.ResArrayParams(w=1.41, l=4.0, segments=16, taps=(4, 8, 12), dummies=2),
     "res_array_odd": res_array.ResArrayParams(w=0.35, l=2.0, segments=5, taps=(1, 4)),
 }
@@ -30,13 +28,6 @@ def test_ports_follow_the_labelled_pins(tmp_path, monkeypatch, name):
     ports = subckt_ports(netlist.read_text(), name)
     assert ports == labelled_pins(gds, name)
     assert ports == VARIANTS[name].ports
-
-
-def test_rebuild_is_byte_identical(tmp_path, monkeypatch):
-    first = build_into(tmp_path / "first", "res_array", monkeypatch)
-    second = build_into(tmp_path / "second", "res_array", monkeypatch)
-    for one, other in zip(first, second):
-        assert filecmp.cmp(one, other, shallow=False)
 
 
 def test_netlist_has_one_device_a_segment_and_shorts_the_dummies():
