@@ -1,4 +1,6 @@
-import pathlib
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -7,6 +9,8 @@ from oroprim.checks import rings
 from oroprim.devices.taps import draw_tap_ring
 from oroprim.draw import Box, Canvas, write_gds
 from oroprim.tech import sky130 as tech
+
+from .conftest import ROOT
 
 
 def device(canvas, box):
@@ -153,6 +157,15 @@ def test_command_fails_to_run_on_a_missing_list(tmp_path, capsys):
 
 
 def test_reference_cells_are_guarded(built):
-    pattern, groups = rings.read_list(pathlib.Path(__file__).parent.parent / "signoff" / "rings.toml")
+    pattern, groups = rings.read_list(ROOT / "signoff" / "rings.toml")
     findings = rings.check("gds/{cell}.gds", groups, built)
     assert all(finding.passed for finding in findings), [str(finding) for finding in findings if not finding.passed]
+
+
+def test_gap_in_the_n_tap_ring_of_ring_dnw_fails(built, tmp_path, capsys):
+    shutil.copytree(built / "gds", tmp_path / "build" / "gds")
+    copy = tmp_path / "build" / "gds" / "ring_dnw.gds"
+    cut = subprocess.run([sys.executable, ROOT / "tests" / "faults" / "cut_dnw_ring.py", copy], capture_output=True, text=True)
+    assert cut.returncode == 0, cut.stderr
+    assert rings.main([str(ROOT / "signoff" / "rings.toml"), "--root", str(tmp_path)]) == 1
+    assert "guard ring missing: ring_dnw/" in capsys.readouterr().out
