@@ -10,6 +10,7 @@ from ..tech import sky130 as tech
 
 IMPLANT = {"p": "psdm", "n": "nsdm"}
 DEVICE_IMPLANT = {"p": "nsdm", "n": "psdm"}   # a p-tap ring guards n-devices, an n-tap ring p-devices
+GUARDS = ("devices", "dnwell")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -17,13 +18,14 @@ class Group:
     cell: str
     name: str
     tap: str             # "p" or "n", the ring's tap
-    box: tuple = None    # um; without it every diffusion of the guarded kind in the cell
+    box: tuple = None    # um; without it every shape of the guarded kind in the cell
+    guard: str = "devices"   # or "dnwell", the deep n-well that an n-tap ring runs round
 
 
 @dataclasses.dataclass
 class Finding:
     group: Group
-    distance: float      # um from the group to the ring's inner edge, or None without a ring
+    distance: float      # um from the group, or a deep n-well's edge, to the ring's inner edge; None without a ring
     limit: float
     place: tuple         # um, the group's centre
 
@@ -35,6 +37,11 @@ class Finding:
         where = f"{self.group.cell}/{self.group.name} at ({self.place[0]:.3f}, {self.place[1]:.3f})"
         if self.distance is None:
             return f"guard ring missing: {where}: no closed {self.group.tap}-tap ring encloses it"
+        if self.group.guard == "dnwell" and not self.passed:
+            return (f"guard ring missing: {where}: the inner edge of the nearest closed n-tap ring lies "
+                    f"{self.distance:.3f} um from the deep n-well's edge, more than {self.limit:g} um")
+        if self.group.guard == "dnwell":
+            return f"ring found: {where}, the deep n-well's edge {self.distance:.3f} um from a closed n-tap ring's inner edge"
         if not self.passed:
             return (f"guard ring missing: {where}: the nearest closed {self.group.tap}-tap ring lies "
                     f"{self.distance:.3f} um away, more than {self.limit:g} um")
@@ -54,14 +61,19 @@ def read_list(path):
         raise ValueError(f"{path}: needs gds = \"...{{cell}}...\" and at least one [[group]], and nothing else")
     groups = []
     for entry in data["group"]:
-        if set(entry) - {"cell", "name", "tap", "box"} or not {"cell", "name", "tap"} <= set(entry):
-            raise ValueError(f"{path}: a [[group]] takes cell, name, tap and an optional box: {entry}")
+        if set(entry) - {"cell", "name", "tap", "box", "guard"} or not {"cell", "name", "tap"} <= set(entry):
+            raise ValueError(f"{path}: a [[group]] takes cell, name, tap and an optional box and guard: {entry}")
         if entry["tap"] not in IMPLANT:
             raise ValueError(f"{path}: group {entry['name']}: tap is p or n, not {entry['tap']!r}")
+        guard = entry.get("guard", "devices")
+        if guard not in GUARDS:
+            raise ValueError(f"{path}: group {entry['name']}: guard is devices or dnwell, not {guard!r}")
+        if guard == "dnwell" and entry["tap"] != "n":
+            raise ValueError(f"{path}: group {entry['name']}: a deep n-well is guarded by an n-tap ring")
         box = entry.get("box")
         if box is not None and (len(box) != 4 or not box[0] < box[2] or not box[1] < box[3]):
             raise ValueError(f"{path}: group {entry['name']}: box is [left, bottom, right, top] in um")
-        groups.append(Group(entry["cell"], entry["name"], entry["tap"], tuple(box) if box else None))
+        groups.append(Group(entry["cell"], entry["name"], entry["tap"], tuple(box) if box else None, guard))
     return data["gds"], groups
 
 
@@ -93,12 +105,16 @@ def check_group(layout, cell, group, distance=None, gap=None):
     gap = tech.rule("ring.gap") if gap is None else gap
     unit = round(1 / layout.dbu)
 
-    devices = region(layout, cell, "diff") & region(layout, cell, DEVICE_IMPLANT[group.tap])
+    if group.guard == "dnwell":
+        shapes, kind = region(layout, cell, "dnwell"), "deep n-well"
+    else:
+        shapes = region(layout, cell, "diff") & region(layout, cell, DEVICE_IMPLANT[group.tap])
+        kind = f"{'n' if group.tap == 'p' else 'p'}-diffusion"
     if group.box:
-        devices = devices & db.Region(db.Box(*(round(value * unit) for value in group.box)))
-    if devices.is_empty():
-        raise ValueError(f"{group.cell}/{group.name}: no {'n' if group.tap == 'p' else 'p'}-diffusion to guard")
-    guarded = devices.bbox()
+        shapes = shapes & db.Region(db.Box(*(round(value * unit) for value in group.box)))
+    if shapes.is_empty():
+        raise ValueError(f"{group.cell}/{group.name}: no {kind} to guard")
+    guarded = shapes.bbox()
     place = (guarded.center().x / unit, guarded.center().y / unit)
 
     taps = region(layout, cell, "tap") & region(layout, cell, IMPLANT[group.tap])
@@ -110,10 +126,16 @@ def check_group(layout, cell, group, distance=None, gap=None):
     for polygon in taps.merged().each():
         for k in range(polygon.holes()):
             hole = db.Polygon(list(polygon.each_point_hole(k))).bbox()
-            if hole.contains(guarded.p1) and hole.contains(guarded.p2):
-                space = max(guarded.left - hole.left, hole.right - guarded.right,
-                            guarded.bottom - hole.bottom, hole.top - guarded.top) / unit
-                best = space if best is None else min(best, space)
+            edges = (guarded.left - hole.left, hole.right - guarded.right, guarded.bottom - hole.bottom, hole.top - guarded.top)
+
+            # a deep n-well's ring may run just inside or just outside its edge
+            if group.guard == "dnwell" and hole.contains(guarded.center()):
+                space = max(abs(edge) for edge in edges) / unit
+            elif group.guard == "devices" and min(edges) >= 0:
+                space = max(edges) / unit
+            else:
+                continue
+            best = space if best is None else min(best, space)
     return Finding(group, best, distance, place)
 
 
