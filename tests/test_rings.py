@@ -18,18 +18,25 @@ def device(canvas, box):
     canvas.rect("nsdm", box.grow(125))
 
 
-def open_ring(canvas, inner, gap, width=410):
-    """A p-tap ring with its top side cut by a gap of the given nm."""
-    draw_tap_ring(canvas, "p", inner, width / 1000)
+def open_ring(canvas, inner, gap, width=410, kind="p"):
+    """A tap ring with its top side cut by a gap of the given nm."""
+    draw_tap_ring(canvas, kind, inner, width / 1000)
     layout, cell = canvas.layout, canvas.cell
     if gap:
         middle = inner.center_x // 5 * 5
         cut = db.Region(db.Box(middle, inner.top, middle + gap, inner.top + width))
-        for name in ("tap", "psdm"):
+        for name in ("tap", rings.IMPLANT[kind]):
             index = layout.layer(*tech.LAYERS[name])
             kept = db.Region(cell.shapes(index)) - cut
             cell.shapes(index).clear()
             cell.shapes(index).insert(kept)
+
+
+def deep_well(canvas, deep, inner, gap=0):
+    """A deep n-well with an n-tap ring on n-well whose inner edge is the given box."""
+    canvas.rect("dnwell", deep)
+    canvas.rect("nwell", deep.union(inner).grow(1000))
+    open_ring(canvas, inner, gap, kind="n")
 
 
 def write(tmp_path, name, draw):
@@ -45,6 +52,11 @@ def write(tmp_path, name, draw):
 def finding(path, name, group="dev"):
     layout, cell = rings.load(path, name)
     return rings.check_group(layout, cell, rings.Group(name, group, "p"))
+
+
+def deep_finding(path, name):
+    layout, cell = rings.load(path, name)
+    return rings.check_group(layout, cell, rings.Group(name, "deep", "n", guard="dnwell"))
 
 
 def test_closed_ring_at_the_distance_limit_passes(tmp_path):
@@ -86,6 +98,57 @@ def test_n_tap_ring_does_not_guard_n_devices(tmp_path):
     assert finding(path, "wrong_tap").distance is None
 
 
+@pytest.mark.parametrize("side", [-1, 1], ids=["inside", "outside"])
+def test_n_tap_ring_at_the_distance_limit_from_a_deep_n_well_passes(tmp_path, side):
+    deep = Box(0, 0, 6000, 5000)
+    path = write(tmp_path, "deep_limit", lambda canvas: deep_well(canvas, deep, deep.grow(side * 2000)))
+    found = deep_finding(path, "deep_limit")
+    assert found.passed and found.distance == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["inside", "outside"])
+def test_n_tap_ring_just_farther_from_a_deep_n_well_fails(tmp_path, side):
+    deep = Box(0, 0, 6000, 5000)
+    path = write(tmp_path, "deep_far", lambda canvas: deep_well(canvas, deep, deep.grow(side * 2005)))
+    found = deep_finding(path, "deep_far")
+    assert not found.passed and found.distance == pytest.approx(2.005)
+    assert "guard ring missing" in str(found)
+
+
+def test_deep_n_well_ring_with_a_gap_just_wider_than_the_limit_fails(tmp_path):
+    deep = Box(0, 0, 6000, 5000)
+    path = write(tmp_path, "deep_gap", lambda canvas: deep_well(canvas, deep, deep.grow(-500), gap=5))
+    found = deep_finding(path, "deep_gap")
+    assert found.distance is None and "guard ring missing" in str(found)
+
+
+def test_n_tap_ring_beside_the_middle_of_a_deep_n_well_does_not_count(tmp_path):
+    # each side of this small hole lies within the limit of the well's edge, but the middle is outside it
+    deep = Box(0, 0, 3000, 3000)
+    path = write(tmp_path, "deep_aside", lambda canvas: deep_well(canvas, deep, Box(1600, 1600, 2800, 2800)))
+    assert deep_finding(path, "deep_aside").distance is None
+
+
+def test_p_tap_ring_does_not_guard_a_deep_n_well(tmp_path):
+    deep = Box(0, 0, 6000, 5000)
+
+    def draw(canvas):
+        canvas.rect("dnwell", deep)
+        draw_tap_ring(canvas, "p", deep.grow(-500))
+    path = write(tmp_path, "deep_ptap", draw)
+    assert deep_finding(path, "deep_ptap").distance is None
+
+
+def test_n_tap_ring_off_n_well_does_not_guard_a_deep_n_well(tmp_path):
+    deep = Box(0, 0, 6000, 5000)
+
+    def draw(canvas):
+        canvas.rect("dnwell", deep)
+        draw_tap_ring(canvas, "n", deep.grow(-500))
+    path = write(tmp_path, "deep_nowell", draw)
+    assert deep_finding(path, "deep_nowell").distance is None
+
+
 @pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
 def test_worse_of_two_groups_is_reported_in_either_order(tmp_path, order):
     near, far = Box(0, 0, 1000, 1000), Box(10000, 0, 11000, 1000)
@@ -101,6 +164,22 @@ def test_worse_of_two_groups_is_reported_in_either_order(tmp_path, order):
     findings = [rings.check_group(layout, cell, rings.Group("two", name, "p", boxes[name])) for name in order]
     assert rings.worst(findings).group.name == "far"
     assert rings.worst(findings).distance == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("order", [("device", "deep_nwell"), ("deep_nwell", "device")])
+def test_worse_of_a_device_group_and_a_deep_n_well_group_is_reported_in_either_order(built, order):
+    layout, cell = rings.load(built / "gds" / "ring_dnw.gds", "ring_dnw")
+    groups = {"device": rings.Group("ring_dnw", "device", "p"), "deep_nwell": rings.Group("ring_dnw", "deep_nwell", "n", guard="dnwell")}
+    findings = [rings.check_group(layout, cell, groups[name]) for name in order]
+    assert rings.worst(findings).group.name == "device"
+    assert [finding.distance for finding in findings if finding.group.name == "deep_nwell"] == [pytest.approx(0.52)]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_farther_deep_n_well_group_is_the_worse_in_either_order(order):
+    pair = [rings.Finding(rings.Group("c", "a", "p"), 1.0, 2.0, (0, 0)),
+            rings.Finding(rings.Group("c", "b", "n", guard="dnwell"), 1.5, 2.0, (0, 0))]
+    assert rings.worst([pair[k] for k in order]).group.name == "b"
 
 
 def test_missing_ring_is_worse_than_any_distance(tmp_path):
@@ -134,7 +213,10 @@ def test_cell_without_devices_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["gds = 'x'\n", "[[group]]\ncell='a'\nname='b'\ntap='p'\n", "gds = 'x'\n[[group]]\ncell='a'\nname='b'\ntap='q'\n",
-                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\n", "gds = = 'x'\n"])
+                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\n", "gds = = 'x'\n",
+                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\ntap='n'\nguard='nwell'\n",
+                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\ntap='p'\nguard='dnwell'\n",
+                                  "gds = 'x'\n[[group]]\ncell='a'\nname='b'\ntap='n'\nguards='dnwell'\n"])
 def test_garbled_list_fails(tmp_path, text):
     path = tmp_path / "list.toml"
     path.write_text(text)
@@ -149,6 +231,15 @@ def test_command_reports_a_missing_ring_and_fails(tmp_path, capsys):
     listing.write_text('gds = "{cell}.gds"\n[[group]]\ncell = "bare"\nname = "dev"\ntap = "p"\n')
     assert rings.main([str(listing), "--root", str(tmp_path)]) == 1
     assert "guard ring missing: bare/dev" in capsys.readouterr().out
+
+
+def test_command_fails_to_run_on_a_deep_n_well_group_without_a_deep_n_well(tmp_path, capsys):
+    inside = Box(0, 0, 2000, 1000)
+    write(tmp_path, "shallow", lambda canvas: (device(canvas, inside), open_ring(canvas, inside.grow(1000), 0)))
+    listing = tmp_path / "list.toml"
+    listing.write_text('gds = "{cell}.gds"\n[[group]]\ncell = "shallow"\nname = "deep"\ntap = "n"\nguard = "dnwell"\n')
+    assert rings.main([str(listing), "--root", str(tmp_path)]) == 2
+    assert "failed to run: shallow/deep: no deep n-well to guard" in capsys.readouterr().out
 
 
 def test_command_fails_to_run_on_a_missing_list(tmp_path, capsys):
