@@ -59,7 +59,9 @@ Reference cell
 
 ring_dnw is clean in the kit's KLayout deck and in Magic's full rules. LVS matches 1 device and
 5 ports, the extraction holds 9.59 fF of wiring, and the cell's area is 38.44 um2. The ring rule
-check finds the device 1.19 um inside a closed p-tap ring.
+check lists the device and the deep n-well as two groups. It finds the device 1.19 um inside a
+closed p-tap ring, and the inner edge of a closed n-tap ring 0.52 um inside the deep n-well's
+edge. A gap in the n-tap ring therefore fails the check, as the fault dnw_ring_gap shows.
 
 Deep n-well without its n-well ring
 -----------------------------------
@@ -91,7 +93,7 @@ deck passes both copies with its front-end, back-end and grid rules enabled. A d
 without its n-well ring is therefore caught only because sign-off runs Magic's full rules
 beside the KLayout deck.
 
-The rows are from ``signoff run signoff/primitives.toml``, the ring distance from
-``python -m oroprim.checks.rings signoff/rings.toml``, and the table from ``make study-dnw``,
+The rows are from ``signoff run signoff/primitives.toml``, and the table from ``make study-dnw``,
 which writes the two copies with benches/study/dnw_nowell.py and runs the kit's DRC on them, at
-commit a641322.
+commit a641322. The ring distances are from ``python -m oroprim.checks.rings signoff/rings.toml``
+at commit 0c6448f.
