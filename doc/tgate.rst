@@ -57,15 +57,18 @@ across it and sweeps the signal from 0.45 V to 1.35 V in steps of 10 mV.
      - ff_hot
      - ff_cold
    * - largest on-resistance (ohm)
-     - 532
-     - 861
-     - 1883
-     - 357
-     - 319
+     - 581
+     - 906
+     - 1919
+     - 402
+     - 371
 
-The limit is 2000 ohm, so ss_cold leaves 6 % of margin. There the largest resistance lies at
-0.84 V, where the n-device has 0.78 V of gate drive and the p-device 0.84 V, each with its
-source well away from its body.
+The netlist is extracted with wire resistance, and the figures include the wiring in series
+with the fingers. The limit is 2000 ohm, and ss_cold leaves a margin of 81 ohm, which is 4.0 %
+of the limit. There the largest resistance lies at 0.85 V, where the n-device has 0.77 V of
+gate drive and the p-device 0.85 V, each with its source well away from its body. An
+extraction of capacitance only read 1883 ohm at ss_cold, so the wiring raises the largest
+resistance by 36 ohm.
 
 Hand calculation at ss_cold and 0.9 V
 -------------------------------------
@@ -73,9 +76,10 @@ Hand calculation at ss_cold and 0.9 V
 benches/study/tgate_devices.sp puts each row alone at 0.9 V with 1 mV across it, gates fully
 on and bodies at their rails, at ss, 1.62 V and -40 C. The n-row conducts 23.1 uS and the
 p-row 616.3 uS, so the gate's resistance is 1 / (23.1 uS + 616.3 uS) = 1564 ohm. The tgate
-bench on the extracted netlist reads 1563.9 ohm at 0.9 V. The two agree to better than 0.1 %,
-as they must, since the extracted netlist adds only capacitance at DC. The comparison shows
-that the cell's devices, finger counts and body connections are the ones intended.
+bench on the extracted netlist reads 1618.0 ohm at 0.9 V, 54 ohm (3.5 %) above the devices
+alone. An extraction of capacitance only read 1563.9 ohm, which agrees with the hand value to
+better than 0.1 %, so the 54 ohm is the resistance of the extracted wiring. The comparison
+shows that the cell's devices, finger counts and body connections are the ones intended.
 
 Standard devices
 ----------------
@@ -112,7 +116,9 @@ The figures are from ``benches/study/run benches/study/tgate_injection.sp tt 27 
 two schematic netlists, at commit 383137e. tgate_cancel is clean in DRC and LVS in the same
 sign-off run and has no bench of its own.
 
-The corner table is from ``signoff run signoff/primitives.toml`` at commit 34048cc. The hand
+The corner table and the extracted figures at 0.9 V are from ``signoff run
+signoff/primitives.toml`` at commit 68c7c3f, which extracts with wire resistance. The figures
+from an extraction of capacitance only are from the same command at commit 5e3d747. The hand
 calculation and the standard-device run are from ``benches/study/run`` with
 ``benches/study/tgate_devices.sp`` and ``benches/study/tgate_std.sp`` at ss, -40 C and
-1.62 V at the same commit.
+1.62 V at commit 34048cc.
