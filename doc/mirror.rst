@@ -46,17 +46,20 @@ ideal follower. ratio_error_pct compares the output current with 4 times the inp
      - ff_cold
      - limit
    * - mirror_ratio_error (%)
-     - -7e-11
-     - -1e-11
-     - -4e-11
-     - -1e-10
-     - 1e-11
+     - 0.0011
+     - 0.0007
+     - 0.0014
+     - 0.0008
+     - 0.0014
      - plus or minus 1
 
-The systematic error is nil at every corner, because every unit sees the same gate, source and
+The devices alone give no systematic error, because every unit sees the same gate, source and
 drain voltages and the kit's model has no stress or well-proximity terms that set one unit
-apart from another. Over 30 mismatch samples at tt the error had a mean of 0.13 %, a sigma of
-0.443 % and a 3 sigma range of -1.20 % to 1.46 % against plus or minus 3 %.
+apart from another. On the schematic the error stays below 1e-10 % at every corner. The
+extracted netlist adds the resistance of the source and drain wiring, whose drops do not
+follow the 1:4 ratio of the currents, and that leaves the error of 0.0007 % to 0.0014 % in the
+table. Over 30 mismatch samples at tt the error had a mean of 0.13 %, a sigma of 0.443 % and a
+3 sigma range of -1.20 % to 1.46 % against plus or minus 3 %.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
@@ -68,5 +71,7 @@ threshold difference has a sigma of 1.034 mV. A unit at 20 uA has a gm/Id of 4.4
 (benches/study/mirror_gm.sp at tt, VGS 969 mV), so the ratio has a sigma of
 4.47 x 1.034 mV = 0.462 %. The bench's 0.443 % lies 4 % below it.
 
-The rows are from ``signoff run signoff/primitives.toml`` at commit 34048cc, and the gm/Id from
-``benches/study/run benches/study/mirror_gm.sp tt 27 1.8`` at the same commit.
+The rows are from ``signoff run signoff/primitives.toml`` at commit 68c7c3f, which extracts
+with wire resistance, and the schematic figure from ``signoff sim signoff/primitives.toml
+mirror --schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`` at the same commit.
+The gm/Id is from ``benches/study/run benches/study/mirror_gm.sp tt 27 1.8`` at commit 34048cc.
