@@ -80,38 +80,40 @@ temperature.
      - pnp_delta_vbe_error (mV)
    * - tt
      - 27
-     - 697.7
-     - 54.447
+     - 697.8
+     - 54.459
      - 53.785
-     - 0.662
+     - 0.674
    * - ss_hot
      - 125
      - 514.1
-     - 72.374
+     - 72.385
      - 71.345
-     - 1.028
+     - 1.039
    * - ss_cold
      - -40
      - 821.6
-     - 42.272
+     - 42.284
      - 41.779
-     - 0.493
+     - 0.505
    * - ff_hot
      - 125
-     - 502.5
-     - 72.336
+     - 502.6
+     - 72.347
      - 71.345
-     - 0.990
+     - 1.002
    * - ff_cold
      - -40
      - 814.3
-     - 42.221
+     - 42.233
      - 41.779
-     - 0.442
+     - 0.455
 
 The limit is plus or minus 1.5 mV. The array is clean in the kit's KLayout deck and in Magic's
 full rules, LVS matches 9 devices and 4 ports, and the extraction holds 60.09 fF of wiring.
-The extraction has no wire resistance, so the extracted rows equal those of the schematic.
+The extraction also holds the wire resistance, and the error reads 0.011 mV to 0.013 mV above
+the schematic at every corner. The 2 uA of the single unit crosses 6.1 Ohm of wiring between
+the e1 pin and its emitter, a drop of 12 uV.
 
 The error grows with current, so the bench current is set below the point where high injection
 in the single unit adds to it.
@@ -125,25 +127,26 @@ in the single unit adds to it.
      - 5 uA
      - 10 uA
    * - error at tt (mV)
-     - 0.638
-     - 0.662
-     - 0.809
-     - 1.091
+     - 0.644
+     - 0.674
+     - 0.838
+     - 1.150
    * - error at ss_hot (mV)
-     - 0.958
-     - 1.028
-     - 1.298
-     - 1.773
+     - 0.964
+     - 1.039
+     - 1.326
+     - 1.829
 
-At 10 uA the row fails at both hot corners (1.773 mV at ss_hot, 1.726 mV at ff_hot). A reference
+At 10 uA the row fails at both hot corners (1.829 mV at ss_hot, 1.783 mV at ff_hot). A reference
 built on this array must run its single unit at a few microamperes at most.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~
 
-At 27 C, kT/q ln 8 = 25.865 mV x 2.0794 = 53.785 mV. The bench reads 54.447 mV at tt, which is
-0.662 mV (1.2 %) more. The terms of the kit's model that set the two units apart account for
-it, each estimated by hand from the bench's V(e1) of 697.7 mV.
+At 27 C, kT/q ln 8 = 25.865 mV x 2.0794 = 53.785 mV. The bench reads 54.459 mV at tt, which is
+0.674 mV (1.3 %) more. Of that, 0.012 mV is the extracted wiring and 0.662 mV is read on the
+schematic. The terms of the kit's model that set the two units apart account for the
+schematic's part, each estimated by hand from the schematic's V(e1) of 697.7 mV.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +170,13 @@ it, each estimated by hand from the bench's V(e1) of 697.7 mV.
      - RE 5.38 Ohm, RB 73.3 Ohm
      - 0.02
 
-The estimates add up to 0.70 mV against the 0.662 mV of the bench. High injection is the term
-that grows most with current, which is why the error rises above 2 uA.
+The estimates add up to 0.70 mV against the 0.662 mV of the schematic. High injection is the
+term that grows most with current, which is why the error rises above 2 uA.
 
-The rows are from ``signoff run signoff/primitives.toml`` and the current sweep from
+The rows are from ``signoff run signoff/primitives.toml``, the current sweep from
 ``signoff sim signoff/primitives.toml pnp --corner tt,ss_hot,ff_hot --samples 0 --at
-ie=1u,2u,5u,10u``, at commit a641322. The estimates of the model's terms were compared with
-runs on copies of the kit's model with one term removed each, which gave 0.392, 0.130, 0.105,
-0.051 and 0.024 mV. Those copies and runs are not kept in the repository.
+ie=1u,2u,5u,10u`` and the schematic figures from ``signoff sim signoff/primitives.toml pnp
+--schematic --samples 0 --corner tt,ss_hot,ss_cold,ff_hot,ff_cold``, all at commit 68c7c3f,
+which extracts with wire resistance. At commit a641322 the estimates of the model's terms were
+compared with runs on copies of the kit's model with one term removed each, which gave 0.392,
+0.130, 0.105, 0.051 and 0.024 mV. Those copies and runs are not kept in the repository.

@@ -96,7 +96,7 @@ Reference cell
 
 res_array has 16 segments of W 5.73 um and L 16 um with a tap after 8 segments, one dummy at
 each end and a clearance of 0.5 um. It measures 111.56 um by 22.63 um (2524.6 um2). The string
-is 90.7 kOhm at tt and draws 6.6 uA from the 0.6 V between VREFP and VREFN.
+is 90.8 kOhm at tt and draws 6.6 uA from the 0.6 V between VREFP and VREFN.
 
 The size is set by the mismatch row. The kit gives each body a sigma of 4.64 % over the square
 root of W L (in um), and the tap error below has a sigma of a quarter of a segment's, so a
@@ -133,11 +133,11 @@ in VREFP.
      - 0.0087
      - 0.0087
    * - string (kOhm)
-     - 90.71
-     - 104.13
-     - 104.27
-     - 76.99
-     - 77.10
+     - 90.76
+     - 104.19
+     - 104.33
+     - 77.05
+     - 77.16
 
 The systematic error comes from the model's substrate term, which lowers a body slightly more
 the further it lies above the substrate, and so lowers the upper half more than the lower half.
@@ -156,7 +156,7 @@ its heads.
    * - res_tap_error, 30 samples at tt
      - 0.015
      - 0.105
-     - -0.301 to 0.330
+     - -0.300 to 0.330
      - plus or minus 0.5
 
 Hand calculation
@@ -183,13 +183,15 @@ and, at tt, rs = 2000 Ohm and sw_polycd = 0.
      - 90.75 kOhm
    * - string with the substrate term at 0.6 V to 1.2 V above the ring
      - 90.71 kOhm
-   * - bench, extracted netlist, tt
-     - 90.709 kOhm
    * - bench, schematic, tt
      - 90.710 kOhm
+   * - bench, extracted netlist, tt
+     - 90.764 kOhm
 
 The substrate term lowers each body by 0.03 % to 0.06 %, and worked through segment by segment
-it also gives the tap error of 0.0079 % in the corner table.
+it also gives the tap error of 0.0079 % in the corner table. The extracted netlist reads
+54 Ohm more than the schematic, which is the resistance of the straps and of the wiring from
+the ends to the pins. An extraction of capacitance only read 90.709 kOhm.
 
 For mismatch the body has a sigma of 4.64 % / sqrt(5.73 x 16) = 0.485 % and each head
 6.3 % / sqrt(5.73) = 2.63 %, so a segment has a sigma of 0.480 %. The tap's error against half
@@ -201,4 +203,5 @@ The 30-sample figures are from ``signoff run signoff/primitives.toml``, which ru
 res_tap_error row at tt only. The corner table is from ``signoff sim signoff/primitives.toml
 res_array --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`` and the schematic figure from
 ``signoff sim signoff/primitives.toml res_array --schematic --samples 0 --corner tt``, all at
-commit 280f33f.
+commit 68c7c3f, which extracts with wire resistance. The figure from an extraction of
+capacitance only is from the same corner run at commit 280f33f.
