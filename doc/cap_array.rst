@@ -107,4 +107,6 @@ The bench reads about 0.4 fF more per unit than the model, which is the extracte
 (w + dw)(l + dw) gives 0.113 % for one unit, 0.028 % for a group of 16 and 0.040 % for the ratio
 of two groups. The bench's sigma of 0.035 % lies 12 % below it.
 
-The figures are from ``signoff run signoff/primitives.toml`` at commit 0e2bb7e.
+The figures are from ``signoff run signoff/primitives.toml`` at commit 68c7c3f, on a netlist
+extracted with wire resistance. An extraction of capacitance only, by the same command at commit
+5e3d747, gave the same figures at the precision given here.

@@ -115,10 +115,11 @@ sqrt(2) x 0.990 mV = 1.40 mV, or 4.20 mV at 3 sigma.
      - 4.20
    * - pair bench, 30 samples
      - 1.18
-     - -0.37
-     - -3.91 to 3.18
+     - -0.39
+     - -3.93 to 3.16
 
 The bench's sigma lies 15.5 % below the hand value, within the 25 % allowed. The sample sigma
 of 30 draws has a relative standard error of about 13 %, so the difference is about one
 standard error. The bench figures are from ``signoff run signoff/primitives.toml`` at commit
-ccb8a51, and the diode-connected devices sat at a VGS of 632 mV in its first sample.
+68c7c3f, on a netlist extracted with wire resistance, and the diode-connected devices sat at a
+VGS of 632 mV in its first sample.

@@ -91,7 +91,8 @@ deck passes both copies with its front-end, back-end and grid rules enabled. A d
 without its n-well ring is therefore caught only because sign-off runs Magic's full rules
 beside the KLayout deck.
 
-The rows are from ``signoff run signoff/primitives.toml``, the ring distance from
-``python -m oroprim.checks.rings signoff/rings.toml``, and the table from ``make study-dnw``,
-which writes the two copies with benches/study/dnw_nowell.py and runs the kit's DRC on them, at
-commit a641322.
+The DRC, LVS and extraction figures are from ``signoff run signoff/primitives.toml`` at
+commit 68c7c3f, which extracts with wire resistance, and read the same at commit a641322 with
+capacitance only. The ring distance is from ``python -m oroprim.checks.rings
+signoff/rings.toml``, and the table from ``make study-dnw``, which writes the two copies with
+benches/study/dnw_nowell.py and runs the kit's DRC on them, both at commit a641322.
