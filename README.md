@@ -22,6 +22,37 @@ make test   # pytest, then signoff run on every configuration in signoff/
 `make lock` copies the locked specification into `signoff/` and compares it with `signoff lock`.
 CI runs `.ci/run`, which calls `make test` and prints the open items and the listed test misses.
 
+## Using the library
+
+Each primitive has a module in `oroprim.primitives` with a parameter dataclass and two
+generators: `netlist(params, name)` returns the Hdl21 module and `layout(params, name, library)`
+draws the cell into a klayout.db layout. The dataclass checks the sizes when it is made, so a
+device that the kit has no model for is refused before anything is drawn. This example builds a
+pfet pair of W 8 um in 4 fingers and L 0.5 um into `pair_p8.gds` and `pair_p8.spice` in the
+current folder:
+
+```python
+import klayout.db as db
+
+from oroprim.draw import write_gds
+from oroprim.primitives import pair
+from oroprim.primitives.netlist import spice
+
+params = pair.PairParams(device="pfet_01v8", w=8.0, l=0.5, fingers=4)
+
+library = db.Layout()
+pair.layout(params, "pair_p8", library)
+write_gds(library, "pair_p8.gds")
+
+with open("pair_p8.spice", "w") as netlist:
+    netlist.write(spice(pair.netlist(params, "pair_p8")))
+```
+
+The other primitives are built the same way from `cap_array.CapArrayParams`,
+`mirror.MirrorParams`, `res_array.ResArrayParams`, `tgate.TgateParams` and the rest. Their
+parameters are listed in the design notes. `tests/test_readme.py` runs this example as it
+stands here.
+
 ## Sign-off
 
 The project needs the `signoff` command on the machine, with ngspice, Magic, Netgen and KLayout
