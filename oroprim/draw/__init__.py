@@ -225,3 +225,33 @@ def write_gds(layout, path):
     options.gds2_write_cell_properties = False
     options.gds2_write_file_properties = False
     layout.write(str(path), options)
+
+
+# default route widths in nm, each an even multiple of the grid so a centre line stays on it
+ROUTE_WIDTH = {"li": 170, "met1": 200, "met2": 200, "met3": 300, "met4": 300}
+
+
+def route(canvas, layer, points, width=None):
+    """A Manhattan wire through points (x, y) in nm, each segment a box reaching half a width past its ends."""
+    width = width or ROUTE_WIDTH[layer]
+    if width % (2 * GRID_NM):
+        raise ValueError(f"route width {width} nm is not an even multiple of the {GRID_NM} nm grid")
+    if len(points) < 2:
+        raise ValueError("a route needs at least two points")
+    half = width // 2
+    boxes = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"route segment from {(x0, y0)} to {(x1, y1)} is neither horizontal nor vertical")
+        boxes.append(canvas.rect(layer, Box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)))
+    return boxes
+
+
+def via_point(canvas, x, y, low, high, side=500):
+    """A via stack from metal low to metal high, centred on (x, y), on a square of side nm."""
+    half = side // 2
+    if half % GRID_NM or x % GRID_NM or y % GRID_NM:
+        raise ValueError(f"via stack at {(x, y)} of side {side} nm is off the {GRID_NM} nm grid")
+    box = Box(x - half, y - half, x + half, y + half)
+    via_stack(canvas, box, low, high)
+    return box
