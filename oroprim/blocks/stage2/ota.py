@@ -1,0 +1,150 @@
+import dataclasses
+
+import hdl21 as h
+
+from ...devices import mos
+from ...primitives import cap_array, mirror, pair, res_array
+from .rows import Unit, build_row
+
+PORTS = ["inp", "inn", "outp", "outn", "cmc", "vcm", "vcmi", "ibias", "vdd", "vss"]
+
+
+@dataclasses.dataclass(frozen=True)
+class OtaParams:
+    pair_w: float = 60.0          # each input device, um
+    pair_l: float = 0.75
+    pair_fingers: int = 8
+    replica_fingers: int = 2      # of the input device's finger, at a tenth of the tail current
+    mirror_w: float = 12.0        # pmos reference finger; a unit is two fingers, 10 uA
+    mirror_l: float = 0.5
+    tail_ratio: int = 10          # tail units against the reference unit
+    source_w: float = 24.0        # second-stage pmos finger
+    source_units: int = 10        # of two fingers, each side
+    second_w: float = 40.0        # second-stage nmos, each side
+    second_l: float = 0.5
+    second_fingers: int = 8
+    bias_w: float = 2.0           # nmos reference finger; a unit is two fingers, 10 uA
+    bias_l: float = 2.0
+    load_units: int = 4           # fixed part of each first-stage load
+    cascode_w: float = 2.0        # cascode finger
+    cascode_l: float = 0.5
+    load_cascode_units: int = 5
+    control_w: float = 0.5        # cmfb-controlled load finger
+    control_l: float = 0.5
+    cascode_bias_w: float = 0.5   # diode that sets the cascode gates
+    cascode_bias_l: float = 4.0
+    cmfb_w: float = 40.0          # cmfb pair, each device
+    cmfb_l: float = 1.0
+    cmfb_fingers: int = 8
+    cmfb_mirror_w: float = 6.0    # one unit of the cmfb pmos mirror, two of them a side
+    cmfb_mirror_l: float = 0.35
+    miller_units: int = 14        # MiM units of 4 um, each side
+    unit: float = 4.0
+    zero_w: float = 1.41          # series resistor of each Miller capacitor
+    zero_l: float = 1.0
+
+    def __post_init__(self):
+        if self.pair_l < 0.5 - 1e-9:
+            raise ValueError(f"input pair L of {self.pair_l} um: the pair needs at least 0.5 um")
+        for name in ("tail_ratio", "source_units", "load_units", "load_cascode_units", "replica_fingers", "miller_units"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or value < 1:
+                raise ValueError(f"{name} of {value!r}: a count of at least 1")
+        if self.pair_fingers % 2 or self.second_fingers % 2 or self.cmfb_fingers % 2:
+            raise ValueError("the input, second-stage and cmfb pairs need an even finger count")
+        if self.replica_fingers % 2:
+            raise ValueError(f"{self.replica_fingers} replica fingers: the replica is drawn in units of two")
+        mos.check_size("pfet_01v8", self.pair_finger_w, self.pair_l)
+        for row in self.rows().values():
+            row.__post_init__()
+        for params in self.primitives().values():
+            params.__post_init__()
+
+    @property
+    def pair_finger_w(self):
+        return round(self.pair_w / self.pair_fingers, 6)
+
+    def primitives(self):
+        """Parameters of the primitives that the OTA places whole."""
+        pmos_pair = pair.PairParams(device="pfet_01v8", w=self.pair_w, l=self.pair_l, fingers=self.pair_fingers)
+        return {
+            "pair": pmos_pair,
+            "second": pair.PairParams(device="nfet_01v8", w=self.second_w, l=self.second_l, fingers=self.second_fingers),
+            "cmfb_pair": pair.PairParams(device="nfet_01v8", w=self.cmfb_w, l=self.cmfb_l, fingers=self.cmfb_fingers),
+            "cmfb_mirror": mirror.MirrorParams(device="pfet_01v8", w=self.cmfb_mirror_w, l=self.cmfb_mirror_l, ratios=(2, 2)),
+            "miller": cap_array.CapArrayParams(unit=self.unit, groups=(
+                cap_array.Group("outp", self.miller_units, "za"), cap_array.Group("outn", self.miller_units, "zb"))),
+            "zero": res_array.ResArrayParams(w=self.zero_w, l=self.zero_l, segments=1, taps=()),
+        }
+
+    def rows(self):
+        """The rows that the OTA draws from its own units."""
+        left = self.tail_ratio // 2
+        tail = [Unit("pb", "vs", "vdd")] * left + [Unit("pb", "r1", "vdd"), Unit("pb", "pb", "vdd"), Unit("pb", "vbc", "vdd")] \
+            + [Unit("pb", "vs", "vdd")] * (self.tail_ratio - left)
+        source_a, source_b = Unit("pb", "outp", "vdd"), Unit("pb", "outn", "vdd")
+        sources = []
+        for k in range(self.source_units // 2):
+            sources += [source_a, source_b, source_b, source_a]
+        if self.source_units % 2:
+            sources.insert(len(sources) // 2, source_b)
+            sources.insert(len(sources) // 2, source_a)
+
+        load_a, load_b = Unit("nr", "y1a", "vss"), Unit("nr", "y1b", "vss")
+        half = [load_a if k % 4 in (0, 3) else load_b for k in range(self.load_units)]
+        bias = half + [Unit("ibias", "nb0", "vss"), Unit("nr", "cs", "vss"), Unit("nr", "nr0", "vss"),
+                       Unit("nr", "cs", "vss"), Unit("ibias", "nb1", "vss")] + half[::-1]
+        cascodes = [Unit("vbc", "ibias", "nb0"), Unit("vbc", "pb", "nb1"), Unit("vbc", "nr", "nr0"), Unit("vbc", "vcd", "ncd")] \
+            + [Unit("vbc", "x1a", "y1a")] * self.load_cascode_units + [Unit("vbc", "x1b", "y1b")] * self.load_cascode_units
+        return {
+            "tail": build_row("tail", "pfet_01v8", self.mirror_w, self.mirror_l, tail, "vdd", "pb", tied_up=["pb"]),
+            "sources": build_row("sources", "pfet_01v8", self.source_w, self.mirror_l, sources, "vdd", "pb"),
+            "replica": build_row("replica", "pfet_01v8", self.pair_finger_w, self.pair_l,
+                                 [Unit("vcmi", "nr", "r1")] * (self.replica_fingers // 2), "r1", "vcmi"),
+            "bias": build_row("bias", "nfet_01v8", self.bias_w, self.bias_l, bias, "vss", "ibias", "nr"),
+            "cascodes": build_row("cascodes", "nfet_01v8", self.cascode_w, self.cascode_l, cascodes, "vss", "vbc", "vss",
+                                  apart="vss"),
+            "control": build_row("control", "nfet_01v8", self.control_w, self.control_l,
+                                 [Unit("vcd", "y1a", "vss"), Unit("vcd", "ncd", "vss"), Unit("vcd", "y1b", "vss")], "vss", "vcd"),
+            "cascode_bias": build_row("cascode_bias", "nfet_01v8", self.cascode_bias_w, self.cascode_bias_l,
+                                      [Unit("vbc", "vbc", "vss")], "vss", "vbc", tied_up=["vbc"]),
+        }
+
+    def connections(self):
+        """How each whole primitive's ports meet the OTA's nets."""
+        return {
+            "pair": dict(da="x1a", db="x1b", ga="inp", gb="inn", s="vs", b="vs"),
+            "second": dict(da="outp", db="outn", ga="x1a", gb="x1b", s="vss", b="vss"),
+            "cmfb_pair": dict(da="vdd", db="pcd", ga="cmc", gb="vcm", s="cs", b="vss"),
+            "cmfb_mirror": dict(d0="pcd", d1="vcd", s="vdd", b="vdd"),
+            "miller": dict(za="za", zb="zb", outp="outp", outn="outn", sub="vss"),
+            "zero_a": dict(a="x1a", b="za", sub="vss"),
+            "zero_b": dict(a="x1b", b="zb", sub="vss"),
+        }
+
+
+GENERATORS = {"pair": pair, "second": pair, "cmfb_pair": pair, "cmfb_mirror": mirror, "miller": cap_array,
+              "zero_a": res_array, "zero_b": res_array}
+
+
+def netlist(params, name="ota"):
+    """The OTA as an Hdl21 module: its own rows finger by finger, and the primitives it places as instances."""
+    module = h.Module(name=name)
+    for port in PORTS:
+        module.add(h.Port(name=port))
+    rows = params.rows()
+    primitives = params.primitives()
+    connections = params.connections()
+    nets = {net for row in rows.values() for net in row.nets + row.gates + (row.body,)} - {"dummy"}
+    nets |= {net for ports in connections.values() for net in ports.values()}
+    for net in sorted(nets - set(PORTS)):
+        module.add(h.Signal(name=net))
+
+    for row in rows.values():
+        row.add_to(module)
+    modules = {kind: GENERATORS[kind if kind in GENERATORS else f"{kind}_a"].netlist(params, f"{name}_{kind}")
+               for kind, params in primitives.items()}
+    for instance, ports in connections.items():
+        kind = instance if instance in modules else instance.rsplit("_", 1)[0]
+        module.add(modules[kind]()(**{port: getattr(module, net) for port, net in ports.items()}), name=f"x{instance}")
+    return module
