@@ -88,3 +88,38 @@ def test_group_with_impossible_units_is_refused(units):
 def test_unit_below_the_capm_width_is_refused():
     with pytest.raises(ValueError, match="capm.1"):
         CapArrayParams(unit=0.9)
+
+
+THREE_ODD_IN_25 = [
+    CapArrayParams(unit=6.0, groups=(Group("g0", 9, "ta"), Group("g1", 9, "tb"), Group("g2", 7, "ta"))),
+    CapArrayParams(unit=5.0, groups=(Group("a", 9, "ta"), Group("b", 9, "tb"), Group("t0", 1, "ta"),
+                                     Group("t1", 2, "ta"), Group("t2", 4, "ta"))),
+]
+
+
+@pytest.mark.parametrize("params", THREE_ODD_IN_25, ids=["three_groups", "trim_groups"])
+def test_chosen_grid_holds_three_odd_groups_of_25_units(params):
+    canvas = cap_array.layout(params)
+    assert canvas.ports == params.ports
+    module = cap_array.netlist(params)
+
+    # three odd units leave the 5 by 5 square short of mirrored pairs, so 7 by 7 is chosen
+    assert params.grid == (7, 7)
+    assert len(module.instances) == 9 * 9
+    placement = params.placement()
+    for group in params.groups:
+        assert sum(1 for name in placement.values() if name == group.name) == group.units
+    cap_array.check_centroids(placement, *params.grid)
+
+
+def test_chosen_grid_keeps_the_smallest_square_when_one_group_is_odd():
+    # 25 units with one odd group fill the 5 by 5 square exactly: the centre and 12 pairs
+    params = CapArrayParams(unit=6.0, groups=(Group("g0", 13, "ta"), Group("g1", 12, "tb")))
+    assert params.grid == (5, 5)
+    assert len(params.placement()) == 25
+    cap_array.layout(params)
+
+
+def test_given_grid_short_of_mirrored_pairs_is_refused_with_the_square_that_fits():
+    with pytest.raises(ValueError, match="too few mirrored pairs.*smallest odd square that holds them is 7 by 7"):
+        CapArrayParams(unit=6.0, groups=THREE_ODD_IN_25[0].groups, rows=5, columns=5)
