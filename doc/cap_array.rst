@@ -25,6 +25,13 @@ groups have odd counts. ``check_centroids`` measures that distance for any place
 past one grid step, and the tests run it on generated arrays and on placements written in
 tests/cases/cap_array.
 
+Every odd unit beside the centre leaves its mirror cell without a partner, so several odd groups
+can need more cells than their units. Three odd groups of 25 units in all, for example, find only
+10 mirrored pairs of the 11 they need on a 5 by 5 grid. The generator therefore takes the
+smallest odd square on which every group finds its pairs (7 by 7 in that example). A grid given
+by rows and columns that is short of pairs is refused when the parameters are checked, and the
+message names the smallest odd square that holds the groups.
+
 .. list-table::
    :header-rows: 1
 
@@ -35,7 +42,7 @@ tests/cases/cap_array.
    * - groups
      - each a bottom net, a unit count and a top net
    * - rows, columns
-     - the inner grid; by default the smallest odd square that holds every unit
+     - the inner grid; by default the smallest odd square that holds every group's pairs
 
 The ports are the top nets on met3, then the bottom nets on met1, then sub on the ring. The
 netlist has one kit MiM for each unit, top plate first, and the dummies with both plates on sub.

@@ -50,6 +50,12 @@ class CapArrayParams:
         rows, columns = self.grid
         if rows * columns < self.total:
             raise ValueError(f"{self.total} units do not fit a grid of {rows} by {columns}")
+        try:
+            self.placement()
+        except ValueError as error:
+            side = self.least_square()[0]
+            raise ValueError(f"{error}; the smallest odd square that holds them is {side} by {side}, "
+                             "which rows and columns at 0 choose") from None
         if len(self.bottoms) + 1 > self.track_room("bottom") or len(self.tops) + 1 > self.track_room("top"):
             raise ValueError("the unit is too small for one routing track of every net over each column")
 
@@ -61,9 +67,22 @@ class CapArrayParams:
     def grid(self):
         if self.rows and self.columns:
             return self.rows, self.columns
+        return self.least_square()
+
+    def least_square(self):
+        """The smallest odd square on which every group finds its mirrored pairs.
+
+        Each odd unit beside the centre leaves its mirror cell without a partner, so several odd
+        groups may need a square larger than the units alone fill.
+        """
         side = math.ceil(math.sqrt(self.total))
         side += 1 - side % 2
-        return side, side
+        while True:
+            try:
+                place(self.groups, side, side)
+                return side, side
+            except ValueError:
+                side += 2
 
     @property
     def tops(self):
