@@ -25,6 +25,8 @@ CELLS = {
     "tgate_cancel": (tgate, tgate.TgateParams(cancel=True)),
     # the smallest fingers the kit allows, so the generator's edge is checked too
     "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
+    # a narrow long device, whose column pads once fell under the met1 area rule
+    "ring_dnw_narrow": (ring_dnw, ring_dnw.DnwRingParams(width=0.41, clearance=1.11, w=0.43, l=1.87)),
 }
 
 
