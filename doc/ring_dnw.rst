@@ -61,6 +61,12 @@ ring_dnw is clean in the kit's KLayout deck and in Magic's full rules. LVS match
 5 ports, the extraction holds 9.59 fF of wiring, and the cell's area is 38.44 um2. The ring rule
 check finds the device 1.19 um inside a closed p-tap ring.
 
+ring_dnw_narrow holds an nfet_01v8 of W 0.43 um and L 1.87 um with tap rings of 0.41 um, 1.11 um
+inside the p-tap ring. A source or drain column under 0.63 um wide holds one contact, and its met1
+pad of 0.26 um by 0.29 um (0.075 um2) would break m1.6 (0.083 um2), so the pad is lengthened
+along the column to 0.32 um. The cell is listed in the sign-off configuration to keep that case
+under the kit's DRC and LVS.
+
 Deep n-well without its n-well ring
 -----------------------------------
 

@@ -81,6 +81,10 @@ def draw_row(canvas, device, w, l, fingers, x=0, y=0, top=None, bottom=None, m1_
         mcons = cut_row(canvas, "mcon", strip, rule("ct.1"), rule("ct.2"))
         half = rule("via.1a") // 2 + rule("via.4a")
         metal = Box(middle - half, mcons[0].bottom - rule("m1.5"), middle + half, mcons[-1].top + rule("m1.5"))
+        # a pad over one contact falls short of m1.6, so it is lengthened along the column
+        short = -(-round(tech.rule("m1.6") * 1e6) // metal.width) - metal.height
+        if short > 0:
+            metal = metal.grow(0, nm(short / 2000))
         if m1_span:
             metal = metal.union(Box(metal.left, m1_span[0], metal.right, m1_span[1]))
         columns.append(canvas.rect("met1", metal))
