@@ -39,6 +39,23 @@ def test_mirror_unit_below_the_kit_minimum_is_refused():
         mirror.MirrorParams(w=0.8)
 
 
+def test_mirror_unit_below_the_kit_minimum_names_the_unit_and_its_split():
+    with pytest.raises(ValueError, match=r"unit W 0.8 um is drawn as 2 fingers of 0.4 um"):
+        mirror.MirrorParams(w=0.8)
+
+
+@pytest.mark.parametrize("w, finger", [(2.995, "1.4975"), (2.993, "1.4965")])
+def test_mirror_unit_whose_fingers_fall_off_the_grid_names_the_unit_and_its_split(w, finger):
+    with pytest.raises(ValueError, match=rf"unit W {w} um is drawn as 2 fingers of {finger} um.*0.005 um grid"):
+        mirror.MirrorParams(w=w, l=0.75)
+
+
+def test_mirror_unit_on_a_10_nm_step_is_drawn():
+    params = mirror.MirrorParams(w=2.99, l=0.75)
+    assert params.finger_w == 1.495
+    mirror.layout(params)
+
+
 def test_mirror_netlist_counts_units_and_dummies():
     params = mirror.MirrorParams(ratios=(1, 10))
     module = mirror.netlist(params, "mirror_tail")
