@@ -17,13 +17,16 @@ ring. With ``diode`` set, the input's drain columns run up on met1 to the gate s
    * - device
      - any device of the rule table
    * - w, l
-     - one unit, in um
+     - one unit, in um; w on a 0.01 um step, so both fingers lie on the 0.005 um grid
    * - ratios
      - units of each device, the input first, each a whole number of at least 1
    * - dummies
      - dummy fingers at each end
    * - diode
      - the input's drain drives the gates, and the cell has no g port
+
+A unit whose fingers would be narrower than the kit allows, or off the grid, is refused with a
+message that names the unit W and its split into fingers.
 
 The ports are d0 (input), d1 and on (outputs) on met2, g on met1 when the mirror is not
 diode-connected, s on met2 and the body b on the ring's met1.

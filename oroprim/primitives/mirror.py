@@ -5,7 +5,7 @@ import klayout.db as db
 
 from ..devices import mos
 from ..devices.array import draw_matched_row
-from ..draw import Canvas
+from ..draw import GRID_NM, Canvas
 from ..tech import sky130 as tech
 from .netlist import add_fingers
 
@@ -49,7 +49,14 @@ class MirrorParams:
                 raise ValueError(f"ratio entry {ratio!r} cannot be placed: every entry is a whole number of units, at least 1")
         if self.dummies < 1:
             raise ValueError("a mirror needs at least one dummy finger at each end")
-        mos.check_size(self.device, self.finger_w, self.l)
+        split = f"unit W {self.w} um is drawn as 2 fingers of {self.finger_w} um"
+        if round(self.w * 1000, 6) % (2 * GRID_NM):
+            raise ValueError(f"{self.device}: {split}, off the {tech.GRID} um grid; "
+                             f"a unit W on a {2 * tech.GRID:g} um step keeps both fingers on it")
+        try:
+            mos.check_size(self.device, self.finger_w, self.l)
+        except ValueError as error:
+            raise ValueError(f"{split}: {error}") from None
         centroid_order(self.ratios)
 
     @property
