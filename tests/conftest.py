@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from oroprim import build
+from oroprim.tech import sky130 as tech
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -36,6 +37,16 @@ def labelled_pins(path, name):
             assert order, f"label {shape.text.string} carries no port order"
             found[shape.text.string] = (dict((key, value) for key, value in order)[1], info.layer)
     return [name for name, _ in sorted(found.items(), key=lambda item: item[1][0])]
+
+
+def small_met1(cell):
+    """Merged met1 pieces of a cell under m1.6, by their lower left corner in um, with their area in um2."""
+    index = cell.layout().find_layer(*tech.LAYERS["met1"])
+    assert index is not None, f"{cell.name} holds no met1"
+    found = db.Region(cell.begin_shapes_rec(index)).merged()
+    least = round(tech.rule("m1.6") * 1e6)
+    return [(piece.bbox().left / 1000, piece.bbox().bottom / 1000, piece.area() / 1e6)
+            for piece in found.each() if piece.area() < least]
 
 
 @pytest.fixture(scope="session")

@@ -2,18 +2,11 @@ import klayout.db as db
 import pytest
 
 from oroprim.devices import mos
-from oroprim.draw import Canvas
+from oroprim.draw import Box, Canvas
 from oroprim.primitives import ring, ring_dnw
 from oroprim.tech import sky130 as tech
 
-LEAST_AREA = round(tech.rule("m1.6") * 1e6)  # nm2
-
-
-def small_met1(canvas):
-    """Merged met1 pieces of a cell that are smaller than m1.6, as (left, bottom, area in um2)."""
-    found = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("met1"))).merged()
-    return [(piece.bbox().left / 1000, piece.bbox().bottom / 1000, piece.area() / 1e6)
-            for piece in found.each() if piece.area() < LEAST_AREA]
+from .conftest import small_met1
 
 
 def met1_too_close(canvas):
@@ -26,7 +19,7 @@ def test_narrow_device_in_the_dnw_ring_meets_the_met1_area():
     library = db.Layout()
     library.dbu = tech.DBU
     canvas = ring_dnw.layout(params, "ring_dnw_narrow", library)
-    assert small_met1(canvas) == []
+    assert small_met1(canvas.cell) == []
     assert met1_too_close(canvas) == 0
 
 
@@ -38,7 +31,7 @@ def test_row_at_the_kit_minimum_meets_the_met1_area(device, fingers):
     library.dbu = tech.DBU
     canvas = Canvas(library, "row")
     mos.draw_row(canvas, device, limits["min_w"], limits["min_l"], fingers)
-    assert small_met1(canvas) == []
+    assert small_met1(canvas.cell) == []
     assert met1_too_close(canvas) == 0
 
 
@@ -48,5 +41,25 @@ def test_ring_device_meets_the_met1_area_on_either_side_of_a_second_contact(w):
     library = db.Layout()
     library.dbu = tech.DBU
     canvas = ring.layout(ring.RingParams(w=w), "ring", library)
-    assert small_met1(canvas) == []
+    assert small_met1(canvas.cell) == []
     assert met1_too_close(canvas) == 0
+
+
+def test_cell_without_met1_fails_the_area_check():
+    library = db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, "bare")
+    mos.draw_row(canvas, "nfet_01v8", 0.42, 0.15, 1)
+    library.delete_layer(canvas.layer("met1"))
+    with pytest.raises(AssertionError, match="holds no met1"):
+        small_met1(canvas.cell)
+
+
+def test_met1_piece_just_under_the_area_is_found():
+    # 0.26 um by 0.315 um is 0.0819 um2, under m1.6; 0.26 um by 0.32 um is 0.0832 um2
+    library = db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, "pads")
+    canvas.rect("met1", Box(0, 0, 260, 315))
+    canvas.rect("met1", Box(1000, 0, 1260, 320))
+    assert small_met1(canvas.cell) == [(0.0, 0.0, pytest.approx(0.0819))]
