@@ -25,6 +25,17 @@ CELLS = {
     "tgate_cancel": (tgate, tgate.TgateParams(cancel=True)),
     # the smallest fingers the kit allows, so the generator's edge is checked too
     "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
+    "mirror_nfet_min": (mirror, mirror.MirrorParams(w=0.84, l=0.15)),
+    "tgate_min": (tgate, tgate.TgateParams(flavour="std", wn=0.42, wp=0.42, ln=0.15, lp=0.15, fingers_n=1, fingers_p=1)),
+    "tgate_lvt_min": (tgate, tgate.TgateParams(wn=0.84, wp=0.84, ln=0.15, lp=0.35, fingers_n=2, fingers_p=2, cancel=True)),
+    "ring_ptap_min": (ring, ring.RingParams(width=0.29, w=0.42, l=0.15)),
+    "ring_dnw_min": (ring_dnw, ring_dnw.DnwRingParams(width=0.29, w=0.42, l=0.15)),
+    "res_array_min": (res_array, res_array.ResArrayParams(w=0.35, l=0.51, segments=2, taps=(1,), clearance=0.415)),
+    # the least unit that leaves room for a track of each net
+    "cap_array_min": (cap_array, cap_array.CapArrayParams(unit=1.88, groups=(cap_array.Group("a", 1, "ta"), cap_array.Group("b", 2, "ta")))),
+    # three odd groups, which need a larger square than their 25 units fill
+    "cap_array_odd": (cap_array, cap_array.CapArrayParams(unit=6.0, groups=(cap_array.Group("g0", 9, "ta"), cap_array.Group("g1", 9, "tb"),
+                                                                            cap_array.Group("g2", 7, "ta")))),
     # a narrow long device, whose column pads once fell under the met1 area rule
     "ring_dnw_narrow": (ring_dnw, ring_dnw.DnwRingParams(width=0.41, clearance=1.11, w=0.43, l=1.87)),
 }

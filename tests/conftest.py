@@ -49,6 +49,15 @@ def small_met1(cell):
             for piece in found.each() if piece.area() < least]
 
 
+def too_close(cell, layer, name):
+    """Places in um where merged shapes of a layer come closer than a spacing rule."""
+    index = cell.layout().find_layer(*tech.LAYERS[layer])
+    assert index is not None, f"{cell.name} holds no {layer}"
+    found = db.Region(cell.begin_shapes_rec(index)).merged()
+    pairs = found.space_check(round(tech.rule(name) * 1000))
+    return [(pair.first.p1.x / 1000, pair.first.p1.y / 1000) for pair in pairs.each()]
+
+
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")

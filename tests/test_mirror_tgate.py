@@ -2,6 +2,8 @@ import pytest
 
 from oroprim.primitives import mirror, tgate
 
+from .conftest import too_close
+
 
 def centroid(order, device):
     places = [k for k, owner in enumerate(order) if owner == device]
@@ -131,3 +133,15 @@ def test_cancelling_netlist_adds_the_two_rows():
     params = tgate.TgateParams()
     rows = 2 * params.dummies + 1
     assert len(cancelled.instances) - len(plain.instances) == params.fingers_n + params.fingers_p + 2 * rows
+
+
+@pytest.mark.parametrize("length", [0.15, 0.165, 0.17])
+def test_single_finger_switch_keeps_its_gate_bars_clear_of_the_dummies(length):
+    params = tgate.TgateParams(flavour="std", wn=0.42, wp=0.42, ln=length, lp=length, fingers_n=1, fingers_p=1)
+    assert too_close(tgate.layout(params).cell, "poly", "poly.2") == []
+
+
+@pytest.mark.parametrize("finger", [0.42, 0.6, 1.0])
+def test_cancelling_switch_keeps_its_gate_stacks_clear_of_the_columns(finger):
+    params = tgate.TgateParams(wn=2 * finger, wp=2 * finger, fingers_n=2, fingers_p=2, cancel=True)
+    assert too_close(tgate.layout(params).cell, "met1", "m1.2") == []
