@@ -96,11 +96,15 @@ def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up,
         own = [row.fingers[k] for k, gate in enumerate(gates) if gate == net]
         if not own:
             raise ValueError(f"no finger has the gate {net}")
-        # a bar over one short finger is widened about it, so its contact fits
+        # a bar over one short finger is widened about it, so its contact fits. It takes only
+        # licon.8 at the contact's ends, because at 0.33 um it would come within poly.2 of the
+        # fingers beside it.
+        narrow = cut + 2 * rule("licon.8")
         middle = (own[0].left + own[-1].right) // 2
-        left = min(own[0].left, snap(middle - bar // 2))
-        poly = canvas.rect("poly", Box(left, y0, max(own[-1].right, left + bar), y1))
-        inner = Box(poly.left + rule("licon.8a"), y0 + rule("licon.8a"), poly.right - rule("licon.8a"), y1 - rule("licon.8a"))
+        left = min(own[0].left, snap(middle - narrow // 2))
+        poly = canvas.rect("poly", Box(left, y0, max(own[-1].right, left + narrow), y1))
+        end = min(rule("licon.8a"), snap((poly.width - cut) // 2))
+        inner = Box(poly.left + end, y0 + rule("licon.8a"), poly.right - end, y1 - rule("licon.8a"))
         licons = cut_row(canvas, "licon", inner, cut, rule("licon.2"), along="x")
         contacts += licons
         li = canvas.rect("li", Box(licons[0].left - rule("li.5"), inner.bottom, licons[-1].right + rule("li.5"), inner.top))
