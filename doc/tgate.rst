@@ -40,6 +40,13 @@ the other side's gate strap. Both rows need even finger counts.
 ("std"). The generator refuses a low-threshold p-device shorter than 0.35 um and any device
 narrower than 0.42 um, where the kit has no model.
 
+A gate bar over a single finger is at least 0.27 um wide, with licon.8 (0.05 um) at the ends of
+its contact and licon.8a above and below it, so a bar over a finger of 0.15 um keeps poly.2 from
+the fingers beside it. Over a narrow row the via stacks of the cancelling routes are raised so
+that they stay m1.2 above the row's met1 columns. The cells tgate_min (standard devices, one
+finger of 0.42 um by 0.15 um on each side) and tgate_lvt_min (low-threshold devices at their
+least W and L, two fingers on each side, with cancelling rows) keep these cases under sign-off.
+
 Reference cell and row
 ----------------------
 

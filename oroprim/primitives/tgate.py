@@ -89,13 +89,18 @@ STACK = 500         # nm, side of a via stack from met1 to met4, for the met3 ar
 ROUTE = 400         # nm, met4 gate routes
 
 
-def extend(canvas, strap, side, reach):
-    """Lengthens a gate strap past its row and returns the box where a via stack fits."""
+def extend(canvas, strap, side, reach, floor):
+    """Lengthens a gate strap past its row and returns the box where a via stack fits.
+
+    The stack is centred on the strap, but over a narrow row it is raised so that it stays m1.2
+    above floor, the top of the row's met1 columns.
+    """
+    bottom = max(strap.center_y // 5 * 5 - STACK // 2, floor + rule("m1.2"))
     if side == "right":
-        box = Box(strap.right, strap.center_y // 5 * 5 - STACK // 2, strap.right + reach, strap.center_y // 5 * 5 + STACK // 2)
+        box = Box(strap.right, bottom, strap.right + reach, bottom + STACK)
         canvas.rect("met1", Box(strap.right - rule("m1.1"), strap.bottom, box.right, strap.top))
         return Box(box.right - STACK, box.bottom, box.right, box.top)
-    box = Box(strap.left - reach, strap.center_y // 5 * 5 - STACK // 2, strap.left, strap.center_y // 5 * 5 + STACK // 2)
+    box = Box(strap.left - reach, bottom, strap.left, bottom + STACK)
     canvas.rect("met1", Box(box.left, strap.bottom, strap.left + rule("m1.1"), strap.top))
     return Box(box.left, box.bottom, box.left + STACK, box.top)
 
@@ -136,8 +141,8 @@ def draw_side(canvas, params, kind, x):
             pads += cancel.pads
 
             # gate stacks for the met4 routes: the switch row's at its left end, the cancelling row's at its right
-            stacks = (extend(canvas, main.straps[main_gate(kind)], "left", 2 * STACK),
-                      extend(canvas, cancel.straps[cancel_gate(kind)], "right", 2 * STACK))
+            stacks = (extend(canvas, main.straps[main_gate(kind)], "left", 2 * STACK, top_column(main.row)),
+                      extend(canvas, cancel.straps[cancel_gate(kind)], "right", 2 * STACK, top_column(row.row) + shift))
             for stack in stacks:
                 via_stack(canvas, stack, "met1", "met4")
 
@@ -155,6 +160,10 @@ def draw_side(canvas, params, kind, x):
         canvas.rect("met1", Box(inner.left, off.bottom, off.left + rule("m1.1"), off.top))
         return main, stacks, inner, outer
     return main, None, inner, outer
+
+
+def top_column(row):
+    return max(column.top for column in row.columns)
 
 
 def main_gate(kind):
