@@ -7,12 +7,13 @@ from oroprim import build
 from oroprim.primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from oroprim.tech import sky130 as tech
 
-from .conftest import labelled_pins, small_met1, subckt_ports
+from .conftest import labelled_pins, small_met1, subckt_ports, too_close
 
 SEED = 20261220
 PER_PRIMITIVE = 8
 N_DEVICES = [name for name, limits in tech.DEVICES.items() if limits["kind"] == "n"]
 WIDTHS = [tech.rule(f"rpm.1{letter}") for letter in "bcdef"]
+WITHOUT_POLY = {"cap_array", "pnp_array"}
 
 
 def step(rng, low, high, grid):
@@ -126,7 +127,11 @@ def test_drawn_set_builds_or_is_refused_as_listed(tmp_path, monkeypatch, name, g
     assert subckt_ports(netlist, name) == labelled_pins(gds, name)
     layout = db.Layout()
     layout.read(str(gds))
-    assert small_met1(layout.cell(name)) == []
+    cell = layout.cell(name)
+    assert small_met1(cell) == []
+    assert too_close(cell, "met1", "m1.2") == []
+    if name.rsplit("_", 1)[0] not in WITHOUT_POLY:
+        assert too_close(cell, "poly", "poly.2") == []
 
 
 def test_draw_is_repeatable_and_mostly_accepted():

@@ -6,7 +6,7 @@ from oroprim.draw import Box, Canvas
 from oroprim.primitives import ring, ring_dnw
 from oroprim.tech import sky130 as tech
 
-from .conftest import small_met1
+from .conftest import small_met1, too_close
 
 
 def met1_too_close(canvas):
@@ -63,3 +63,14 @@ def test_met1_piece_just_under_the_area_is_found():
     canvas.rect("met1", Box(0, 0, 260, 315))
     canvas.rect("met1", Box(1000, 0, 1260, 320))
     assert small_met1(canvas.cell) == [(0.0, 0.0, pytest.approx(0.0819))]
+
+
+def test_met1_gap_just_under_the_spacing_is_found():
+    # gaps of 0.135 um and 0.14 um against m1.2 of 0.14 um
+    library = db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, "gaps")
+    canvas.rect("met1", Box(0, 0, 500, 500))
+    canvas.rect("met1", Box(635, 0, 1135, 500))
+    canvas.rect("met1", Box(1275, 0, 1775, 500))
+    assert len(too_close(canvas.cell, "met1", "m1.2")) == 1
