@@ -82,6 +82,12 @@ reads 0.079 % at tt. That part comes from the routing: the extracted netlist hol
 wiring between a and ta and 6.32 fF between b and tb, because their tracks pass over and under
 different neighbours, and the difference of 0.44 fF is 0.079 % of a group.
 
+Two more cells are signed off with the reference cell. cap_array_odd holds the three odd groups
+of the placement example (9, 9 and 7 units of 6 um) in a 7 by 7 grid. cap_array_min holds groups
+of 1 and 2 units in a 3 by 3 grid, with units of 1.88 um, the least capm side that holds the
+met4 tracks of ta and sub. Both are clean in DRC, and LVS matches 81 and 25 devices, in
+``signoff run signoff/primitives.toml`` at commit 94b0a25.
+
 Hand calculation
 ~~~~~~~~~~~~~~~~
 

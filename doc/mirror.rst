@@ -61,6 +61,10 @@ drain voltages and the kit's model has no stress or well-proximity terms that se
 apart from another. Over 30 mismatch samples at tt the error had a mean of 0.13 %, a sigma of
 0.443 % and a 3 sigma range of -1.20 % to 1.46 % against plus or minus 3 %.
 
+mirror_nfet_min is the same 1:4 mirror at the kit's least W and L, in units of 0.84 um (two
+fingers of 0.42 um) and L 0.15 um. It is clean in DRC, and LVS matches 12 devices, in ``signoff
+run signoff/primitives.toml`` at commit 94b0a25.
+
 Hand calculation
 ~~~~~~~~~~~~~~~~
 

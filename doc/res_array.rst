@@ -106,6 +106,11 @@ of the same area would give about 1.5 MOhm. W 1.41 um and L 3 um would give a 3 
 about 1.6 %. L 16 um (W L of 92 um2) puts the hand 3 sigma at 0.36 %, so that the spread of a
 30-sample estimate stays clear of the limit.
 
+res_array_min has two segments of W 0.35 um and L 0.51 um, the narrowest width and the shortest
+body that Magic's width rule allows, with a tap between them and the least clearance of 0.415
+um. It is clean in DRC, and LVS matches 4 devices, in ``signoff run signoff/primitives.toml`` at
+commit 94b0a25.
+
 Tap error
 ---------
 

@@ -67,6 +67,12 @@ pad of 0.26 um by 0.29 um (0.075 um2) would break m1.6 (0.083 um2), so the pad i
 along the column to 0.32 um. The cell is listed in the sign-off configuration to keep that case
 under the kit's DRC and LVS.
 
+ring_dnw_min and ring_ptap_min hold an nfet_01v8 of the kit's least W and L (0.42 um and 0.15
+um) in tap rings of 0.29 um, the least width that holds a contact. ring_dnw_narrow, ring_dnw_min
+and ring_ptap_min are clean in DRC, and LVS matches their one device, in ``signoff run
+signoff/primitives.toml`` at commit 94b0a25. The ring rule check finds the device of
+ring_dnw_narrow 1.80 um and the other two 1.19 um inside their p-tap rings.
+
 Deep n-well without its n-well ring
 -----------------------------------
 

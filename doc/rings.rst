@@ -31,7 +31,9 @@ The list holds ``gds``, a path pattern with ``{cell}``, and one ``[[group]]`` fo
 with its ``cell``, ``name``, ``tap`` (p or n) and an optional ``box`` of
 [left, bottom, right, top] in um.
 
-The fault ring_deleted of the primitives' configuration deletes the tap of pair_nfet's ring in
-a copy of the built GDS, and the check must then fail with "guard ring missing". On the clean
+The fault ring_deleted of the primitives' configuration deletes the tap of pair_nfet's ring in a
+copy of the built GDS, and the check must then fail with "guard ring missing". On the clean
 build every listed group lies 1.19 um to 1.30 um inside its ring, in the run of the command at
-commit cce9db6.
+commit cce9db6. In its run at commit 94b0a25 the list holds 18 groups, which lie 1.19 um to 1.80
+um inside their rings. The farthest is ring_dnw_narrow, whose clearance of 1.11 um is taken from
+its gate contact, 0.69 um above the diffusion.

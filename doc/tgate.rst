@@ -46,6 +46,8 @@ the fingers beside it. Over a narrow row the via stacks of the cancelling routes
 that they stay m1.2 above the row's met1 columns. The cells tgate_min (standard devices, one
 finger of 0.42 um by 0.15 um on each side) and tgate_lvt_min (low-threshold devices at their
 least W and L, two fingers on each side, with cancelling rows) keep these cases under sign-off.
+Both are clean in DRC, and LVS matches 6 and 18 devices, in ``signoff run
+signoff/primitives.toml`` at commit 94b0a25.
 
 Reference cell and row
 ----------------------
