@@ -31,8 +31,9 @@ CELLS = {
     "ring_ptap_min": (ring, ring.RingParams(width=0.29, w=0.42, l=0.15)),
     "ring_dnw_min": (ring_dnw, ring_dnw.DnwRingParams(width=0.29, w=0.42, l=0.15)),
     "res_array_min": (res_array, res_array.ResArrayParams(w=0.35, l=0.51, segments=2, taps=(1,), clearance=0.415)),
-    # the least unit that leaves room for a track of each net
-    "cap_array_min": (cap_array, cap_array.CapArrayParams(unit=1.88, groups=(cap_array.Group("a", 1, "ta"), cap_array.Group("b", 2, "ta")))),
+    # the least unit whose capm holds a met4 track of each top net
+    "cap_array_min": (cap_array, cap_array.CapArrayParams(unit=1.88, groups=(cap_array.Group("a", 1, "ta"),
+                                                                             cap_array.Group("b", 2, "ta")))),
     # three odd groups, which need a larger square than their 25 units fill
     "cap_array_odd": (cap_array, cap_array.CapArrayParams(unit=6.0, groups=(cap_array.Group("g0", 9, "ta"), cap_array.Group("g1", 9, "tb"),
                                                                             cap_array.Group("g2", 7, "ta")))),
