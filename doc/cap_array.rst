@@ -25,6 +25,13 @@ groups have odd counts. ``check_centroids`` measures that distance for any place
 past one grid step, and the tests run it on generated arrays and on placements written in
 tests/cases/cap_array.
 
+Every odd unit beside the centre leaves its mirror cell without a partner, so several odd groups
+can need more cells than their units. Three odd groups of 25 units in all, for example, find only
+10 mirrored pairs of the 11 they need on a 5 by 5 grid. The generator therefore takes the
+smallest odd square on which every group finds its pairs (7 by 7 in that example). A grid given
+by rows and columns that is short of pairs is refused when the parameters are checked, and the
+message names the smallest odd square that holds the groups.
+
 .. list-table::
    :header-rows: 1
 
@@ -35,7 +42,7 @@ tests/cases/cap_array.
    * - groups
      - each a bottom net, a unit count and a top net
    * - rows, columns
-     - the inner grid; by default the smallest odd square that holds every unit
+     - the inner grid; by default the smallest odd square that holds every group's pairs
 
 The ports are the top nets on met3, then the bottom nets on met1, then sub on the ring. The
 netlist has one kit MiM for each unit, top plate first, and the dummies with both plates on sub.
@@ -74,6 +81,12 @@ cap_ratio_error read a mean of 0.090 %, a sigma of 0.035 % and a 3 sigma range o
 reads 0.079 % at tt. That part comes from the routing: the extracted netlist holds 6.76 fF of
 wiring between a and ta and 6.32 fF between b and tb, because their tracks pass over and under
 different neighbours, and the difference of 0.44 fF is 0.079 % of a group.
+
+Two more cells are signed off with the reference cell. cap_array_odd holds the three odd groups
+of the placement example (9, 9 and 7 units of 6 um) in a 7 by 7 grid. cap_array_min holds groups
+of 1 and 2 units in a 3 by 3 grid, with units of 1.88 um, the least capm side that holds the
+met4 tracks of ta and sub. Both are clean in DRC, and LVS matches 81 and 25 devices, in
+``signoff run signoff/primitives.toml`` at commit 94b0a25.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~

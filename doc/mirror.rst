@@ -17,13 +17,16 @@ ring. With ``diode`` set, the input's drain columns run up on met1 to the gate s
    * - device
      - any device of the rule table
    * - w, l
-     - one unit, in um
+     - one unit, in um; w on a 0.01 um step, so both fingers lie on the 0.005 um grid
    * - ratios
      - units of each device, the input first, each a whole number of at least 1
    * - dummies
      - dummy fingers at each end
    * - diode
      - the input's drain drives the gates, and the cell has no g port
+
+A unit whose fingers would be narrower than the kit allows, or off the grid, is refused with a
+message that names the unit W and its split into fingers.
 
 The ports are d0 (input), d1 and on (outputs) on met2, g on met1 when the mirror is not
 diode-connected, s on met2 and the body b on the ring's met1.
@@ -60,6 +63,10 @@ extracted netlist adds the resistance of the source and drain wiring, whose drop
 follow the 1:4 ratio of the currents, and that leaves the error of 0.0007 % to 0.0014 % in the
 table. Over 30 mismatch samples at tt the error had a mean of 0.13 %, a sigma of 0.443 % and a
 3 sigma range of -1.20 % to 1.46 % against plus or minus 3 %.
+
+mirror_nfet_min is the same 1:4 mirror at the kit's least W and L, in units of 0.84 um (two
+fingers of 0.42 um) and L 0.15 um. It is clean in DRC, and LVS matches 12 devices, in ``signoff
+run signoff/primitives.toml`` at commit 94b0a25.
 
 Hand calculation
 ~~~~~~~~~~~~~~~~

@@ -63,6 +63,18 @@ check lists the device and the deep n-well as two groups. It finds the device 1.
 closed p-tap ring, and the inner edge of a closed n-tap ring 0.52 um inside the deep n-well's
 edge. A gap in the n-tap ring therefore fails the check, as the fault dnw_ring_gap shows.
 
+ring_dnw_narrow holds an nfet_01v8 of W 0.43 um and L 1.87 um with tap rings of 0.41 um, 1.11 um
+inside the p-tap ring. A source or drain column under 0.63 um wide holds one contact, and its met1
+pad of 0.26 um by 0.29 um (0.075 um2) would break m1.6 (0.083 um2), so the pad is lengthened
+along the column to 0.32 um. The cell is listed in the sign-off configuration to keep that case
+under the kit's DRC and LVS.
+
+ring_dnw_min and ring_ptap_min hold an nfet_01v8 of the kit's least W and L (0.42 um and 0.15
+um) in tap rings of 0.29 um, the least width that holds a contact. ring_dnw_narrow, ring_dnw_min
+and ring_ptap_min are clean in DRC, and LVS matches their one device, in ``signoff run
+signoff/primitives.toml`` at commit 94b0a25. The ring rule check finds the device of
+ring_dnw_narrow 1.80 um and the other two 1.19 um inside their p-tap rings.
+
 Deep n-well without its n-well ring
 -----------------------------------
 

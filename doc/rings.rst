@@ -46,6 +46,8 @@ ring. The fault dnw_ring_gap runs tests/faults/cut_dnw_ring.py, which removes th
 li and met1 and the contacts over a box 1.2 um tall across the left side of ring_dnw's n-tap
 ring, from 0.5 um outside its outer edge to 0.9 um inside it.
 
-On the clean build every listed device group lies 1.19 um to 1.30 um inside its ring, and the
-inner edge of ring_dnw's n-tap ring lies 0.52 um inside its deep n-well's edge, in the run of
-the command at commit 0c6448f.
+In the run of the command on the merge of these repairs (parent commits 457f2cf and 8f03648), the
+list holds 19 groups. Every device group lies 1.19 um to 1.80 um inside its ring; the farthest
+is ring_dnw_narrow, whose clearance of 1.11 um is taken from its gate contact, 0.69 um above
+the diffusion. The inner edge of ring_dnw's n-tap ring lies 0.52 um inside its deep n-well's
+edge.

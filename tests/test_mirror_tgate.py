@@ -2,6 +2,8 @@ import pytest
 
 from oroprim.primitives import mirror, tgate
 
+from .conftest import too_close
+
 
 def centroid(order, device):
     places = [k for k, owner in enumerate(order) if owner == device]
@@ -37,6 +39,23 @@ def test_mirror_unit_below_the_kit_minimum_is_refused():
     # a unit is two fingers, so 0.8 um gives fingers of 0.4 um
     with pytest.raises(ValueError, match="below the kit's minimum"):
         mirror.MirrorParams(w=0.8)
+
+
+def test_mirror_unit_below_the_kit_minimum_names_the_unit_and_its_split():
+    with pytest.raises(ValueError, match=r"unit W 0.8 um is drawn as 2 fingers of 0.4 um"):
+        mirror.MirrorParams(w=0.8)
+
+
+@pytest.mark.parametrize("w, finger", [(2.995, "1.4975"), (2.993, "1.4965")])
+def test_mirror_unit_whose_fingers_fall_off_the_grid_names_the_unit_and_its_split(w, finger):
+    with pytest.raises(ValueError, match=rf"unit W {w} um is drawn as 2 fingers of {finger} um.*0.005 um grid"):
+        mirror.MirrorParams(w=w, l=0.75)
+
+
+def test_mirror_unit_on_a_10_nm_step_is_drawn():
+    params = mirror.MirrorParams(w=2.99, l=0.75)
+    assert params.finger_w == 1.495
+    mirror.layout(params)
 
 
 def test_mirror_netlist_counts_units_and_dummies():
@@ -114,3 +133,15 @@ def test_cancelling_netlist_adds_the_two_rows():
     params = tgate.TgateParams()
     rows = 2 * params.dummies + 1
     assert len(cancelled.instances) - len(plain.instances) == params.fingers_n + params.fingers_p + 2 * rows
+
+
+@pytest.mark.parametrize("length", [0.15, 0.165, 0.17])
+def test_single_finger_switch_keeps_its_gate_bars_clear_of_the_dummies(length):
+    params = tgate.TgateParams(flavour="std", wn=0.42, wp=0.42, ln=length, lp=length, fingers_n=1, fingers_p=1)
+    assert too_close(tgate.layout(params).cell, "poly", "poly.2") == []
+
+
+@pytest.mark.parametrize("finger", [0.42, 0.6, 1.0])
+def test_cancelling_switch_keeps_its_gate_stacks_clear_of_the_columns(finger):
+    params = tgate.TgateParams(wn=2 * finger, wp=2 * finger, fingers_n=2, fingers_p=2, cancel=True)
+    assert too_close(tgate.layout(params).cell, "met1", "m1.2") == []
