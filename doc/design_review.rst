@@ -2,8 +2,10 @@ Design review
 =============
 
 The table lists the findings against the plan of the second stage, the fix for each and the
-test or run that closes it. Findings 1 to 16 come from the plan's design review, and findings
-17 to 19 from a second reading of the plan.
+test or run that closes it. Findings 1 to 16 come from the plan's design review, findings
+17 to 19 from a second reading of the plan, and findings 20 to 23 from a reading of the plan
+before the stage's cells were built. Findings 24 to 31 come from random draws of parameters
+and ring mutations run against the primitive library.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +33,13 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
        sampling time constant reached 100 ns or more against a phase of 47.5 ns.
      - critical
      - Switches near mid-supply use nfet_01v8_lvt and pfet_01v8_lvt, with the pfet at
-       L 0.35 um. The reference gate of 8/16 um measures 1.54 kOhm at worst. Switches on the
-       integration path are sized to 300 Ohm.
+       L 0.35 um. The reference gate of 8/16 um measures 1.92 kOhm at worst with its wiring.
+       Switches on the integration path are sized to 300 Ohm.
      - tgate_resistance at every corner. settling_error at ss_cold.
-     - tgate_resistance covered: 1883 ohm at ss_cold against 2000 ohm on the extracted
-       tgate, and 584 kohm at 0.9 V with standard devices of the same sizes. settling_error at
-       ss_cold is open.
+     - tgate_resistance covered: 1919 ohm at ss_cold against 2000 ohm on the tgate extracted
+       with wire resistance (1883 ohm with capacitance only), in ``signoff run
+       signoff/primitives.toml`` at commit 68c7c3f, and 584 kohm at 0.9 V with standard devices
+       of the same sizes. settling_error at ss_cold is open.
    * - 3
      - The capacitor table gave the DAC 16 units and also four elements of 8. One LSB moves
        2 Ce VR, so 16 drawn units give k = 4 and a gain error of +50 %.
@@ -108,8 +111,9 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - minor
      - The reference size is W 16 um in 8 fingers and L 1 um.
      - The pair_offset row, run by ``signoff run signoff/primitives.toml``. It read a mean of
-       -0.37 mV and a 3 sigma of 3.55 mV against a limit of 10 mV, over 30 mismatch samples
-       at tt on the extracted netlist of pair_nfet (W 16 um in 8 fingers of 2 um, L 1 um).
+       -0.39 mV and a 3 sigma of 3.55 mV against a limit of 10 mV, over 30 mismatch samples
+       at tt on the netlist of pair_nfet (W 16 um in 8 fingers of 2 um, L 1 um) extracted with
+       wire resistance, at commit 68c7c3f.
      - covered
    * - 10
      - mirror_nfet with units of 2/2 um at 10 uA read 4.4 % to 5.2 % at 3 sigma against 3 %.
@@ -117,8 +121,10 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - Units of 4/4 um at 20 uA, with a systematic row at every corner and the mismatch row
        at tt.
      - mirror_ratio_error and mirror_ratio_mismatch.
-     - covered: mirror_ratio_error is nil at every corner, and mirror_ratio_mismatch reads a
-       3 sigma range of -1.20 % to 1.46 % against 3 % over 30 samples at tt.
+     - covered: mirror_ratio_error reads 0.0007 % to 0.0014 % over the corners on the netlist
+       extracted with wire resistance (nil with capacitance only), and mirror_ratio_mismatch
+       reads a 3 sigma range of -1.20 % to 1.46 % against 3 % over 30 samples at tt, at commit
+       68c7c3f.
    * - 11
      - Between 55 fF and 130 fF of comparator and wiring load on the Q22 summing node moves
        its outer threshold from 1.5 LSB to as much as 1.9 LSB. The untrimmed Cb changes the
@@ -218,6 +224,133 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
      - open. The OTA is not built yet. The rule stands in Stage design rules, section OTA
        common-mode feedback. The pending rows are unbuilt:stage2:ota:cmfb_polarity and
        unbuilt:stage2:spec:ota_dc_gain:sc_cmfb.
+   * - 20
+     - The bit-stream gate judged each decision against the model run open loop. One Q22
+       decision inside the band (a 2 mV offset, 0.9 mV from the threshold, at period 43 of a
+       0.5 LSB sine) leaves the circuit's state one LSB from the model's, so at period 44 y21
+       and y22\* both differ 121.6 mV and 69.9 mV from their thresholds and fail. Every sine
+       of 0.3, 0.5 and 0.8 LSB failed at offsets of 2, 5 and 10 mV.
+     - serious
+     - The model is resynchronised: each period's quantizer inputs are rebuilt from the
+       circuit's own past y22\*.
+     - A test case of one in-band flip followed by a clean period, which must pass. The Q21
+       tap fault, which must fail.
+     - open. The bit-stream comparison is not built yet (unbuilt:check:bitstream).
+   * - 21
+     - ota_ac closed its DC loop through a large resistor from output to input, which puts the
+       input gates at VCM = 0.9 V instead of VCMI = 0.25 V. The pair then carried 0.0012 uA at
+       ss_cold and 4.6 uA at tt and ss_hot, so the gain row would measure a starved pair.
+     - serious
+     - The DC loop is closed about VCMI: each input is held at VCMI plus a low-passed copy of
+       the output's departure, with the loop corner far below 10 Hz. The bench prints the
+       input common mode and fails when it is not at VCMI.
+     - ota_ac printing the input common mode at every corner.
+     - open. The OTA's benches are being written.
+   * - 22
+     - At Q21's outer taps vinn and tapn sit at 0.6 V. At ss_cold an nfet_01v8 of 4/1 um with
+       its source 0.1 V above ground carries 6.5 nA there, so that pair is off and the latch
+       compares vinp with tapp alone. The offset grows by about 41 %, and a difference between
+       the OTA's output common mode and the ladder's midpoint moves the threshold by twice
+       that difference.
+     - minor
+     - comparator_offset runs with the latch's own clocked tails and with the input common
+       mode moved by the OTA's worst static common-mode error. If the outer taps fail, Q21
+       gets a capacitive divider like Q22's.
+     - comparator_offset at Q21's outer taps at ss_cold.
+     - open. The comparator is not built yet (unbuilt:stage2:comparator).
+   * - 23
+     - The CI budget used 6 s of model loading, but loading the tt models took 8.6 s to 9.2 s.
+       Four faults change the stage generators and each needs its own extraction, where two
+       were budgeted. A clocked 300-transistor deck costs 55 s per simulated microsecond at a
+       0.1 ns step, against about 8 s at 1 ns.
+     - minor
+     - The budget counts 9 s of loading and one extraction per layout-changing fault, and each
+       bench states its maximum time step.
+     - The cost table in doc/ and a whole run under ``taskset -c 0,1`` at each release.
+     - open. The stage's benches and their cost table are not written yet.
+   * - 24
+     - ring_dnw's outer n-tap ring was in no group of the ring list. A copy of the built
+       ring_dnw with the tap, nsdm, licon, li, mcon and met1 removed over a box 1.2 um tall
+       across the left side of that ring passed the ring check, and the kit's DRC reported no
+       violation on it in Magic and in the KLayout deck.
+     - serious
+     - The ring list can name a deep-n-well group (``guard = "dnwell"``), which passes only
+       when a closed n-tap ring on n-well runs round the deep n-well with each side of its
+       hole within ring.distance of the deep n-well's edge. ring_dnw's deep n-well is listed
+       as such a group beside its p-tap group.
+     - test_gap_in_the_n_tap_ring_of_ring_dnw_fails and the deep-n-well group tests of the
+       ring check. The fault dnw_ring_gap in ``signoff run signoff/primitives.toml``.
+     - covered. The test failed at commit 461d4a9 and passes from cc7ee36. Both ring faults
+       are caught at 2e0775d.
+   * - 25
+     - cap_array accepted groups of 9, 9 and 7 units of 6 um with rows and columns left at 0,
+       then ``layout()`` raised that the grid of 5 by 5 had too few mirrored pairs. The same
+       happened at unit 5.0 with groups of 9 and 9 and trim groups of 1, 2 and 4.
+     - minor
+     - With rows and columns at 0 the generator takes the smallest odd square on which the
+       placement succeeds. A given grid short of mirrored pairs is refused in the parameter
+       check, and the message names the smallest odd square that fits.
+     - tests/test_cap_array.py builds both cases. The cell cap_array_odd is signed off.
+     - covered at commit 667dc7e.
+   * - 26
+     - ring_dnw with an nfet of 0.43/1.87 um built and passed LVS, and failed met1.6 in Magic
+       (6 places) and m1.6 in the KLayout deck (2 places). The met1 pads over a narrow
+       device's source and drain measured 0.0754 um2 against 0.083 um2.
+     - minor
+     - A device row lengthens the met1 pad of a column over one contact to 0.26 by 0.32 um
+       (0.0832 um2). Only columns narrower than 0.63 um change.
+     - tests/test_mos.py, every device at its minimum W and L with one and two fingers. The
+       cell ring_dnw_narrow is signed off.
+     - covered at commit 24fbe1a.
+   * - 27
+     - MirrorParams(w=2.995, l=0.75) was refused with "W 1.4975 um and L 0.75 um must lie on
+       the 0.005 um grid", a width that the caller never gave.
+     - minor
+     - The refusal names the unit width and its split into two fingers, and says that a unit
+       width on a 0.01 um step keeps both fingers on the grid.
+     - tests/test_mirror_tgate.py.
+     - covered at commit 8c162ca. The pair has the same fault and is not changed:
+       PairParams(w=3.37, l=0.15, fingers=8) names a finger width of 0.42125 um.
+   * - 28
+     - The primitives were extracted for capacitance only, so a switch's on-resistance left
+       out its wiring. With wire resistance tgate_resistance reads 1919 ohm at ss_cold against
+       2000 ohm (1883 ohm with capacitance only), and mirror_ratio_error reads 0.0014 % instead
+       of nil.
+     - serious
+     - Every cell of signoff/primitives.toml is extracted with wire resistance
+       (``parasitics = "rc"``). The design notes carry the figures of that run.
+     - ``signoff run signoff/primitives.toml``, whose pex check lists the resistors of every
+       cell.
+     - covered at commit 68c7c3f. tgate_resistance leaves 81 ohm (4.0 %) at ss_cold.
+   * - 29
+     - The README showed only set-up and test, so building a primitive of one's own size
+       meant reading the dataclasses.
+     - minor
+     - The README's section Using the library builds a pfet pair of W 8 um in 4 fingers and
+       L 0.5 um into a GDS and a SPICE netlist.
+     - tests/test_readme.py runs that block in a temporary folder and checks the cell's pins,
+       its n-well and its devices. It fails when the section or the block is missing.
+     - covered at commit acda0df.
+   * - 30
+     - tgate_min (standard devices, one finger of 0.42/0.15 um a side) failed poly.2 in the
+       KLayout deck (8 places) and in Magic (12 places): a gate bar over one finger was too
+       close to the dummies.
+     - minor
+     - A gate bar over one finger is at least 0.27 um wide, with licon.8 at the contact's
+       ends.
+     - test_single_finger_switch_keeps_its_gate_bars_clear_of_the_dummies. The cell tgate_min
+       is signed off.
+     - covered at commit 8ff6950.
+   * - 31
+     - tgate_lvt_min (cancelling rows, fingers of 0.42 um) failed m1.2 in the KLayout deck
+       (4 places) and in Magic (16 places): the gate via stacks came too close to the row's
+       met1 columns.
+     - minor
+     - The gate via stacks are raised to stay m1.2 above the columns of a narrow row. Wide
+       rows are unchanged.
+     - test_cancelling_switch_keeps_its_gate_stacks_clear_of_the_columns. The cell
+       tgate_lvt_min is signed off.
+     - covered at commit 14bdd04.
 
 The plan's reviewers also found several figures sound, by hand work and short runs. The supply
 current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at
