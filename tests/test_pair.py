@@ -42,3 +42,12 @@ def test_dummies_are_off_and_carry_no_drain():
         connections = {pin: net.name for pin, net in instance.conns.items()}
         if connections["g"] == "b":
             assert connections["d"] == connections["s"] == "s"
+
+
+def test_width_whose_fingers_fall_off_the_grid_is_refused_by_the_given_width():
+    with pytest.raises(ValueError, match=r"W 3.37 um is drawn as 8 fingers of 0.42125 um, off the 0.005 um grid; a W on a 0.04 um step"):
+        pair.PairParams(w=3.37, l=0.15, fingers=8)
+
+
+def test_width_on_the_finger_step_is_drawn():
+    assert pair.PairParams(w=3.44, l=0.15, fingers=8).finger_w == 0.43

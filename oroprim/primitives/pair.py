@@ -5,7 +5,7 @@ import klayout.db as db
 
 from ..devices import mos
 from ..devices.array import draw_matched_row
-from ..draw import Canvas
+from ..draw import GRID_NM, Canvas
 from ..tech import sky130 as tech
 from .netlist import add_fingers
 
@@ -29,6 +29,10 @@ class PairParams:
             raise ValueError(f"{self.fingers} fingers: each device needs an even count, so that every drain lies between two of its own gates")
         if self.dummies < 1:
             raise ValueError("a pair needs at least one dummy finger at each end")
+        step = self.fingers * GRID_NM
+        if round(self.w * 1000, 6) % step:
+            raise ValueError(f"{self.device}: W {self.w} um is drawn as {self.fingers} fingers of {self.finger_w} um, "
+                             f"off the {tech.GRID} um grid; a W on a {step / 1000:g} um step keeps every finger on it")
         mos.check_size(self.device, self.finger_w, self.l)
 
     @property
