@@ -309,8 +309,9 @@ and ring mutations run against the primitive library.
      - The refusal names the unit width and its split into two fingers, and says that a unit
        width on a 0.01 um step keeps both fingers on the grid.
      - tests/test_mirror_tgate.py.
-     - covered at commit 8c162ca. The pair has the same fault and is not changed:
-       PairParams(w=3.37, l=0.15, fingers=8) names a finger width of 0.42125 um.
+     - covered at commit 8c162ca. The pair had the same fault (PairParams(w=3.37, l=0.15,
+       fingers=8) named a finger width of 0.42125 um); it now names the width given and the
+       step that fits, in tests/test_pair.py.
    * - 28
      - The primitives were extracted for capacitance only, so a switch's on-resistance left
        out its wiring. With wire resistance tgate_resistance reads 1919 ohm at ss_cold against
