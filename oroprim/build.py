@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 from .draw import write_gds
+from .blocks.stage2 import ota
 from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from .primitives.netlist import spice
 from .tech import sky130 as tech
@@ -39,6 +40,8 @@ CELLS = {
                                                                             cap_array.Group("g2", 7, "ta")))),
     # a narrow long device, whose column pads once fell under the met1 area rule
     "ring_dnw_narrow": (ring_dnw, ring_dnw.DnwRingParams(width=0.41, clearance=1.11, w=0.43, l=1.87)),
+    # cells of the stage
+    "ota": (ota, ota.OtaParams()),
 }
 
 

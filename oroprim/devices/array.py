@@ -27,7 +27,8 @@ class MatchedRow:
         return Box(self.outer.left, self.outer.bottom, self.outer.right, self.inner.bottom)
 
 
-def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5, x=0, ring=True):
+def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=(), tied_up=(), clearance=0.5, x=0, ring=True,
+                     bus_width=None):
     """Fingers of several devices on one diffusion strip, with gate bars, met2 buses and a ring.
 
     gates names each finger's gate net, "dummy" for a dummy (gate to the body); nets names every
@@ -36,9 +37,10 @@ def draw_matched_row(canvas, device, w, l, gates, nets, top, bottom=None, buses=
     order buses gives from the bottom. Columns of a net in tied_up reach up to the top strap on
     met1 (a diode connection). The ring is a p-tap ring for n-devices and an n-tap ring in an
     n-well for p-devices. Without ring, the caller closes one ring around several rows.
+    bus_width widens the buses (nm), so a via2 can land anywhere along them.
     """
     with canvas.group() as group:
-        return _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring)
+        return _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring, bus_width)
 
 
 def close_ring(canvas, extent, kind, pads, clearance=0.5):
@@ -56,7 +58,7 @@ def close_ring(canvas, extent, kind, pads, clearance=0.5):
     return inner, outer
 
 
-def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring):
+def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up, clearance, x, ring, bus_width=None):
     kind = tech.DEVICES[device]["kind"]
     width = nm(w)
     cut = rule("licon.1")
@@ -67,7 +69,7 @@ def _draw(canvas, group, device, w, l, gates, nets, top, bottom, buses, tied_up,
         raise ValueError("a row needs one more column than it has fingers")
 
     # buses over the diffusion
-    bus = rule("via.1a") + 2 * rule("via.4a")
+    bus = max(bus_width or 0, rule("via.1a") + 2 * rule("via.4a"))
     spacing = rule("m2.2")
     band = len(buses) * bus + (len(buses) - 1) * spacing
     low = snap((width - band) // 2)

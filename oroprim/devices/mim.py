@@ -44,3 +44,24 @@ def bottom_contact(canvas, unit, x):
     cut = rule("via2.1a")
     top = unit.tab.top
     return canvas.rect("via2", Box(x - cut // 2, top - cut, x - cut // 2 + cut, top))
+
+
+def draw_block(canvas, size, rows, columns, x=0, y=0):
+    """rows by columns cap_mim_m3_1 units of size um on one shared met3 bottom plate, their top
+    plates joined by one met4 plate through a column of via3 on each. Returns both plates."""
+    unit_size_check(size)
+    side = nm(size)
+    pitch = side + rule("capm.2a")
+    capms = [canvas.rect("capm", Box(x + c * pitch, y + r * pitch, x + c * pitch + side, y + r * pitch + side))
+             for r in range(rows) for c in range(columns)]
+    span = Box(x, y, x + columns * pitch - rule("capm.2a"), y + rows * pitch - rule("capm.2a"))
+    plate = canvas.rect("met3", span.grow(rule("capm.3")))
+    cut = rule("via3.1")
+    for capm in capms:
+        middle = capm.center_x // 5 * 5
+        inner = capm.grow(-rule("capm.4"))
+        for offset in (-side // 4 // 5 * 5, side // 4 // 5 * 5):
+            cut_row(canvas, "via3", Box(middle + offset - cut // 2, inner.bottom, middle + offset - cut // 2 + cut, inner.top),
+                    cut, rule("via3.2"))
+    top = canvas.rect("met4", span)
+    return plate, top

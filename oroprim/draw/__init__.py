@@ -110,6 +110,8 @@ class Canvas:
         """Copies every shape of another canvas in flat, moved by dx and dy; its pins are not kept."""
         for index in other.layout.layer_indexes():
             info = other.layout.get_info(index)
+            if (info.layer, info.datatype) in set(tech.PINS.values()) | set(tech.LABELS.values()):
+                continue
             name = next((key for key, value in tech.LAYERS.items() if value == (info.layer, info.datatype)), None)
             if name is None:
                 raise ValueError(f"layer {info.layer}/{info.datatype} of {other.cell.name} is no drawing layer")

@@ -1,9 +1,15 @@
 import dataclasses
 
 import hdl21 as h
+import klayout.db as db
 
-from ...devices import mos
-from ...primitives import cap_array, mirror, pair, res_array
+from ...devices import mim, mos
+from ...devices.array import draw_matched_row
+from ...draw import Box, Canvas, channel, rule, via_point
+from ...draw.channel import Block, Terminal
+from ...tech import sky130 as tech
+from ...primitives import mirror, pair, res_array
+from ...primitives.netlist import mim_device
 from .rows import Unit, build_row
 
 PORTS = ["inp", "inn", "outp", "outn", "cmc", "vcm", "vcmi", "ibias", "vdd", "vss"]
@@ -72,8 +78,6 @@ class OtaParams:
             "second": pair.PairParams(device="nfet_01v8", w=self.second_w, l=self.second_l, fingers=self.second_fingers),
             "cmfb_pair": pair.PairParams(device="nfet_01v8", w=self.cmfb_w, l=self.cmfb_l, fingers=self.cmfb_fingers),
             "cmfb_mirror": mirror.MirrorParams(device="pfet_01v8", w=self.cmfb_mirror_w, l=self.cmfb_mirror_l, ratios=(2, 2)),
-            "miller": cap_array.CapArrayParams(unit=self.unit, groups=(
-                cap_array.Group("outp", self.miller_units, "za"), cap_array.Group("outn", self.miller_units, "zb"))),
             "zero": res_array.ResArrayParams(w=self.zero_w, l=self.zero_l, segments=1, taps=()),
         }
 
@@ -94,16 +98,18 @@ class OtaParams:
         half = [load_a if k % 4 in (0, 3) else load_b for k in range(self.load_units)]
         bias = half + [Unit("ibias", "nb0", "vss"), Unit("nr", "cs", "vss"), Unit("nr", "nr0", "vss"),
                        Unit("nr", "cs", "vss"), Unit("ibias", "nb1", "vss")] + half[::-1]
-        cascodes = [Unit("vbc", "ibias", "nb0"), Unit("vbc", "pb", "nb1"), Unit("vbc", "nr", "nr0"), Unit("vbc", "vcd", "ncd")] \
-            + [Unit("vbc", "x1a", "y1a")] * self.load_cascode_units + [Unit("vbc", "x1b", "y1b")] * self.load_cascode_units
+        bias_cascodes = [Unit("vbc", "ibias", "nb0"), Unit("vbc", "pb", "nb1"), Unit("vbc", "nr", "nr0"), Unit("vbc", "vcd", "ncd")]
+        load_cascodes = [Unit("vbc", "x1a", "y1a")] * self.load_cascode_units + [Unit("vbc", "x1b", "y1b")] * self.load_cascode_units
         return {
             "tail": build_row("tail", "pfet_01v8", self.mirror_w, self.mirror_l, tail, "vdd", "pb", tied_up=["pb"]),
             "sources": build_row("sources", "pfet_01v8", self.source_w, self.mirror_l, sources, "vdd", "pb"),
             "replica": build_row("replica", "pfet_01v8", self.pair_finger_w, self.pair_l,
                                  [Unit("vcmi", "nr", "r1")] * (self.replica_fingers // 2), "r1", "vcmi"),
             "bias": build_row("bias", "nfet_01v8", self.bias_w, self.bias_l, bias, "vss", "ibias", "nr"),
-            "cascodes": build_row("cascodes", "nfet_01v8", self.cascode_w, self.cascode_l, cascodes, "vss", "vbc", "vss",
-                                  apart="vss"),
+            "load_cascodes": build_row("load_cascodes", "nfet_01v8", self.cascode_w, self.cascode_l, load_cascodes, "vss", "vbc",
+                                       "vss", apart="vss"),
+            "bias_cascodes": build_row("bias_cascodes", "nfet_01v8", self.cascode_w, self.cascode_l, bias_cascodes, "vss", "vbc",
+                                       "vss", apart="vss"),
             "control": build_row("control", "nfet_01v8", self.control_w, self.control_l,
                                  [Unit("vcd", "y1a", "vss"), Unit("vcd", "ncd", "vss"), Unit("vcd", "y1b", "vss")], "vss", "vcd"),
             "cascode_bias": build_row("cascode_bias", "nfet_01v8", self.cascode_bias_w, self.cascode_bias_l,
@@ -117,14 +123,13 @@ class OtaParams:
             "second": dict(da="outp", db="outn", ga="x1a", gb="x1b", s="vss", b="vss"),
             "cmfb_pair": dict(da="vdd", db="pcd", ga="cmc", gb="vcm", s="cs", b="vss"),
             "cmfb_mirror": dict(d0="pcd", d1="vcd", s="vdd", b="vdd"),
-            "miller": dict(za="za", zb="zb", outp="outp", outn="outn", sub="vss"),
             "zero_a": dict(a="x1a", b="za", sub="vss"),
             "zero_b": dict(a="x1b", b="zb", sub="vss"),
         }
 
 
-GENERATORS = {"pair": pair, "second": pair, "cmfb_pair": pair, "cmfb_mirror": mirror, "miller": cap_array,
-              "zero_a": res_array, "zero_b": res_array}
+GENERATORS = {"pair": pair, "second": pair, "cmfb_pair": pair, "cmfb_mirror": mirror, "zero_a": res_array, "zero_b": res_array}
+MILLER = {"miller_a": ("za", "outp"), "miller_b": ("zb", "outn")}   # top plate, bottom plate
 
 
 def netlist(params, name="ota"):
@@ -137,6 +142,7 @@ def netlist(params, name="ota"):
     connections = params.connections()
     nets = {net for row in rows.values() for net in row.nets + row.gates + (row.body,)} - {"dummy"}
     nets |= {net for ports in connections.values() for net in ports.values()}
+    nets |= {net for pair_of_plates in MILLER.values() for net in pair_of_plates}
     for net in sorted(nets - set(PORTS)):
         module.add(h.Signal(name=net))
 
@@ -147,4 +153,107 @@ def netlist(params, name="ota"):
     for instance, ports in connections.items():
         kind = instance if instance in modules else instance.rsplit("_", 1)[0]
         module.add(modules[kind]()(**{port: getattr(module, net) for port, net in ports.items()}), name=f"x{instance}")
+    for side, (top, bottom) in MILLER.items():
+        for k in range(params.miller_units):
+            unit = mim_device(params.unit, params.unit)
+            module.add(unit(c0=getattr(module, top), c1=getattr(module, bottom)), name=f"c{side}_{k}")
     return module
+
+
+BUS = 300           # nm, bus width of the OTA's rows, wide enough for a via2 anywhere along it
+GAP = 2000          # nm between blocks
+TRUNK = {"vdd": 1200, "vss": 1200}
+
+
+def row_block(device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=()):
+    """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets."""
+    canvas = Canvas(db.Layout(), "row")
+    canvas.layout.dbu = tech.DBU
+    drawn = draw_matched_row(canvas, device, w, l, gates, nets, top=top, bottom=bottom, buses=buses, tied_up=tied_up,
+                             bus_width=BUS)
+    terminals = [Terminal(names.get(net, net), "met1", strap) for net, strap in drawn.straps.items() if net != body]
+    if bottom == body:
+        # the fingers that keep units apart are tied to the ring on met1
+        strap = drawn.straps[bottom]
+        canvas.rect("met1", Box(drawn.inner.left, strap.bottom, strap.left + rule("m1.1"), strap.top))
+    terminals += [Terminal(names.get(net, net), "met2", bus) for net, bus in drawn.buses.items()]
+    terminals.append(Terminal(body, "met1", drawn.body))
+    return Block(canvas, terminals)
+
+
+def own_row(row):
+    return row_block(row.device, row.w, row.l, list(row.gates), list(row.nets), row.top, row.bottom, row.buses, row.body, {},
+                     row.tied_up)
+
+
+def pair_row(params, ports):
+    gates = ["g" + gate.lower() if gate != "dummy" else gate for gate in params.gate_order()]
+    body = ports["b"]
+    return row_block(params.device, params.finger_w, params.l, gates, params.diffusion_order(), "ga", "gb",
+                     ["da", "s", "db"], body, ports)
+
+
+def mirror_row(params, ports):
+    gates = ["dummy" if owner is None else params.gate for owner in params.finger_order()]
+    buses = [params.drains[0], "s"] + params.drains[1:]
+    return row_block(params.device, params.finger_w, params.l, gates, params.diffusion_order(), params.gate, None, buses,
+                     ports["b"], ports, tied_up=["d0"] if params.diode else [])
+
+
+def resistor_block(params, ports):
+    drawn = res_array.layout(params, "zero", db.Layout())
+    return Block(drawn, [Terminal(ports[pin.name], pin.layer, pin.box) for pin in drawn.pins])
+
+
+def miller_block(params, top_net, bottom_net):
+    """The Miller capacitor of one side, with its bottom plate reaching out under a met4 pad beyond the top plate."""
+    canvas = Canvas(db.Layout(), "miller")
+    canvas.layout.dbu = tech.DBU
+    columns = -(-params.miller_units // 2)
+    if 2 * columns != params.miller_units:
+        raise ValueError(f"{params.miller_units} Miller units do not fill two rows")
+    plate, top = mim.draw_block(canvas, params.unit, 2, columns)
+    reach = top.right + 1200
+    canvas.rect("met3", Box(plate.right - rule("capm.3"), plate.bottom, reach, plate.bottom + channel.PAD + 400))
+    pad_x, pad_y = reach - channel.PAD // 2 - 200, plate.bottom + channel.PAD // 2 + 200
+    via_point(canvas, pad_x, pad_y, "met3", "met4", channel.PAD)
+    point = Box(top.right - 300, top.top - 500, top.right - 300, top.top - 500)
+    return Block(canvas, [Terminal(top_net, "met4", point), Terminal(bottom_net, "met4", Box(pad_x, pad_y, pad_x, pad_y))])
+
+
+def floorplan(params):
+    """The OTA's blocks in lines from the bottom."""
+    rows = params.rows()
+    primitives = params.primitives()
+    ports = params.connections()
+    return [
+        [miller_block(params, *MILLER["miller_a"])],
+        [miller_block(params, *MILLER["miller_b"])],
+        [resistor_block(primitives["zero"], ports["zero_a"]), resistor_block(primitives["zero"], ports["zero_b"]),
+         pair_row(primitives["second"], ports["second"])],
+        [pair_row(primitives["cmfb_pair"], ports["cmfb_pair"]), own_row(rows["control"]), own_row(rows["cascode_bias"])],
+        [own_row(rows["bias"])],
+        [own_row(rows["load_cascodes"])],
+        [own_row(rows["bias_cascodes"])],
+        [pair_row(primitives["pair"], ports["pair"]), own_row(rows["replica"]), mirror_row(primitives["cmfb_mirror"], ports["cmfb_mirror"])],
+        [own_row(rows["tail"])],
+        [own_row(rows["sources"])],
+    ]
+
+
+def layout(params, name="ota", library=None):
+    """Every block of the OTA in its ring, placed in lines, each terminal carried on met4 to a met3 trunk at the right."""
+    library = library or db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, name)
+    lines = floorplan(params)
+    placed = channel.place(canvas, lines, GAP)
+    nets = sorted({one.net for terminals, _ in placed for one in terminals})
+    missing = set(PORTS) - set(nets)
+    if missing:
+        raise ValueError(f"ports {sorted(missing)} reach no block")
+    order = [net for net in PORTS if net not in TRUNK] + [net for net in nets if net not in PORTS] + list(TRUNK)
+    trunks = channel.route_lines(canvas, placed, canvas.extent.right + GAP, order, TRUNK, GAP // 2 - channel.TRACK_PITCH // 4)
+    for port in PORTS:
+        canvas.pin(port, "met3", trunks[port])
+    return canvas

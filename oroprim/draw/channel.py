@@ -1,0 +1,148 @@
+"""Blocks placed in lines, each terminal lifted to met4 and carried to a met3 trunk in a channel at the right."""
+
+import dataclasses
+
+from . import GRID_NM, Box, route, rule, via_point
+
+PAD = 500           # met3 and met4 pad of a via3, nm
+TRACK_PITCH = 700   # met4 tracks of one line: a pad and a wire beside it keep m4.2
+SLOT_PITCH = 1000   # x places of the terminals of one line
+TRUNK_PITCH = 800
+EDGE = 300          # a terminal's via keeps this far inside its wire's ends
+
+
+@dataclasses.dataclass
+class Terminal:
+    net: str
+    layer: str      # "met1" or "met2": a wire to land on; "met4": a point already on met4
+    box: Box
+
+
+@dataclasses.dataclass
+class Block:
+    """A drawn piece of layout, its terminals and its extent, in its own coordinates."""
+
+    canvas: object
+    terminals: list
+    extent: Box = None
+
+    def __post_init__(self):
+        self.extent = self.extent or self.canvas.extent
+
+
+def rise(canvas, layer, x, y):
+    """From a met1 strap or a met2 bus at (x, y) to a met3 pad, with the least metal the vias need."""
+    cut1, cut2 = rule("via.1a"), rule("via2.1a")
+    if layer == "met1":
+        canvas.rect("via", Box(x - cut1 // 2, y - cut1 // 2, x + cut1 // 2 + cut1 % 2, y + cut1 // 2 + cut1 % 2))
+        canvas.rect("met1", Box(x - cut1 // 2 - rule("via.5a"), y - cut1 // 2 - rule("via.4a"),
+                                x + cut1 // 2 + rule("via.5a"), y + cut1 // 2 + rule("via.4a")))
+    elif layer != "met2":
+        raise ValueError(f"a terminal on {layer} cannot rise to met3 here")
+    half_x = max(cut2 // 2 + rule("via2.5"), cut1 // 2 + rule("m2.5"))
+    half_y = max(cut2 // 2 + rule("via2.4"), cut1 // 2 + rule("m2.4"))
+    canvas.rect("met2", Box(x - half_x, y - half_y, x + half_x, y + half_y))
+    canvas.rect("via2", Box(x - cut2 // 2, y - cut2 // 2, x + cut2 // 2, y + cut2 // 2))
+    canvas.rect("met3", Box(x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2))
+
+
+def place(canvas, lines, gap, origin=(0, 0)):
+    """Places blocks line by line from the bottom, left to right, gap nm apart.
+
+    Returns, line by line, the terminals moved to the canvas's coordinates and the line's band.
+    """
+    placed = []
+    y = origin[1]
+    for line in lines:
+        x = origin[0]
+        height = max(block.extent.height for block in line)
+        terminals, band = [], None
+        for block in line:
+            dx, dy = x - block.extent.left, y - block.extent.bottom
+            canvas.insert(block.canvas, dx, dy)
+            moved = block.extent.moved(dx, dy)
+            band = moved if band is None else band.union(moved)
+            terminals += [Terminal(one.net, one.layer, one.box.moved(dx, dy)) for one in block.terminals]
+            x = moved.right + gap
+        placed.append((terminals, band))
+        y += height + gap
+    return placed
+
+
+def trunk_places(channel_x, nets, widths):
+    """The centre of each net's trunk, left to right, with room for the via pads between them."""
+    places, x, last = {}, channel_x, 0
+    for net in nets:
+        half = max(PAD, widths.get(net, rule("m3.1"))) // 2
+        x += last + (rule("m3.2") if places else 0) + half
+        x = -(-x // (2 * GRID_NM)) * (2 * GRID_NM)
+        places[net] = x
+        last = half
+    return places
+
+
+def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0):
+    """Lifts every terminal to met4 on a track of its line and carries it right to its net's trunk.
+
+    nets gives the trunks' order from the left, widths the width of any trunk wider than met3's
+    least, margin how far a line's tracks may reach beyond its blocks. Terminals of one net in a
+    line share a track. Returns {net: trunk box} on met3.
+    """
+    widths = widths or {}
+    trunk_x = trunk_places(channel_x, nets, widths)
+    reach = {net: [] for net in nets}
+
+    for terminals, band in placed:
+        used_slots, used_tracks, own_tracks = [], [], {}
+        tracks = list(range(band.bottom - margin + TRACK_PITCH // 2, band.top + margin - TRACK_PITCH // 2 + 1, TRACK_PITCH))
+        fixed = [one for one in terminals if one.layer == "met4"]
+        for one in fixed:
+            used_tracks.append(one.box.center_y)
+        landing = sorted((one for one in terminals if one.layer != "met4"), key=lambda one: one.box.width)
+        for one in fixed:
+            _carry(canvas, one.net, one.box.center_x, one.box.center_y, trunk_x, reach)
+        for one in landing:
+            if one.net not in trunk_x:
+                raise ValueError(f"terminal of net {one.net} has no trunk")
+            y = one.box.center_y // GRID_NM * GRID_NM
+            if one.net in own_tracks:
+                track = own_tracks[one.net]
+            else:
+                open_tracks = [t for t in tracks if all(abs(t - other) >= TRACK_PITCH for other in used_tracks)]
+                if not open_tracks:
+                    raise ValueError(f"line at {band} has no free met4 track for the {one.net} terminal")
+                track = min(open_tracks, key=lambda value: abs(value - y))
+                own_tracks[one.net] = track
+                used_tracks.append(track)
+            span = (min(y, track) - PAD, max(y, track) + PAD)
+
+            # a place along the wire whose met3 riser meets no other riser of the line
+            low, high = one.box.left + EDGE, one.box.right - EDGE
+            grid = range(-(-band.left // SLOT_PITCH) * SLOT_PITCH, band.right + 1, SLOT_PITCH)
+            candidates = [x for x in grid if low <= x <= high] or [one.box.center_x // GRID_NM * GRID_NM]
+            free = [x for x in candidates if not any(abs(x - other) < SLOT_PITCH and span[0] < top and bottom < span[1]
+                                                      for other, bottom, top in used_slots)]
+            if low > high or not free:
+                raise ValueError(f"no free place to lift the {one.net} terminal at {one.box}")
+            x = min(free, key=lambda value: abs(value - one.box.center_x))
+            used_slots.append((x, *span))
+            rise(canvas, one.layer, x, y)
+            if track != y:
+                route(canvas, "met3", [(x, y), (x, track)], PAD)
+            via_point(canvas, x, track, "met3", "met4", PAD)
+            _carry(canvas, one.net, x, track, trunk_x, reach)
+
+    trunks = {}
+    for net, ys in reach.items():
+        if not ys:
+            continue
+        width = widths.get(net, rule("m3.1"))
+        top, bottom = max(ys), min(ys)
+        trunks[net] = canvas.rect("met3", Box(trunk_x[net] - width // 2, bottom - PAD // 2, trunk_x[net] + width // 2, top + PAD // 2))
+    return trunks
+
+
+def _carry(canvas, net, x, y, trunk_x, reach):
+    route(canvas, "met4", [(x, y), (trunk_x[net], y)])
+    via_point(canvas, trunk_x[net], y, "met3", "met4", PAD)
+    reach[net].append(y)
