@@ -42,3 +42,45 @@ def test_via_point_stacks_every_cut_between_the_metals():
 def test_via_point_off_the_grid_is_refused():
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         via_point(canvas(), 1002, 1000, "met1", "met2")
+
+
+def test_reach_spans_every_piece_of_one_wire():
+    drawn = canvas()
+    drawn.rect("met2", Box(0, 0, 1000, 200))
+    drawn.rect("met2", Box(900, 0, 3000, 200))
+    drawn.rect("met2", Box(0, 500, 3000, 700))
+    assert drawn.reach("met2", Box(100, 50, 200, 150)) == Box(0, 0, 3000, 200)
+
+
+def test_reach_refuses_a_box_on_no_metal():
+    drawn = canvas()
+    drawn.rect("met2", Box(0, 0, 1000, 200))
+    with pytest.raises(ValueError, match="no met2 shape touches"):
+        drawn.reach("met2", Box(0, 400, 100, 500))
+
+
+def test_reach_refuses_a_box_across_two_wires():
+    drawn = canvas()
+    drawn.rect("met2", Box(0, 0, 1000, 200))
+    drawn.rect("met2", Box(0, 500, 1000, 700))
+    with pytest.raises(ValueError, match="2 separate met2 shapes"):
+        drawn.reach("met2", Box(100, 100, 200, 600))
+
+
+def test_insert_returns_the_pins_moved():
+    inner = canvas()
+    inner.rect("met1", Box(0, 0, 500, 500))
+    inner.pin("a", "met1", Box(0, 0, 500, 500))
+    outer = canvas()
+    assert outer.insert(inner, 1000, -200) == {"a": Box(1000, -200, 1500, 300)}
+    assert outer.pins == []
+    layers = {(outer.layout.get_info(index).layer, outer.layout.get_info(index).datatype)
+              for index in outer.layout.layer_indexes() if not outer.cell.shapes(index).is_empty()}
+    assert layers == {(68, 20)}
+
+
+def test_insert_refuses_a_layer_that_is_not_drawn():
+    inner = canvas()
+    inner.cell.shapes(inner.layout.layer(99, 0)).insert(db.Box(0, 0, 100, 100))
+    with pytest.raises(ValueError, match="99/0 of t is no drawing layer"):
+        canvas().insert(inner, 0, 0)

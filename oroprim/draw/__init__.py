@@ -107,9 +107,15 @@ class Canvas:
         return box
 
     def insert(self, other, dx, dy):
-        """Copies every shape of another canvas in flat, moved by dx and dy; its pins are not kept."""
+        """Copies every shape of another canvas in flat, moved by dx and dy.
+
+        Its pin shapes and labels are left out. Returns the pins' boxes, moved, by port name.
+        """
+        marks = set(tech.PINS.values()) | set(tech.LABELS.values())
         for index in other.layout.layer_indexes():
             info = other.layout.get_info(index)
+            if (info.layer, info.datatype) in marks:
+                continue
             name = next((key for key, value in tech.LAYERS.items() if value == (info.layer, info.datatype)), None)
             if name is None:
                 raise ValueError(f"layer {info.layer}/{info.datatype} of {other.cell.name} is no drawing layer")
@@ -118,6 +124,18 @@ class Canvas:
                 if not shape.is_box():
                     raise ValueError(f"{other.cell.name} holds a shape that is not a box")
                 self.rect(name, Box(box.left, box.bottom, box.right, box.top).moved(dx, dy))
+        return {pin.name: pin.box.moved(dx, dy) for pin in other.pins}
+
+    def reach(self, name, box):
+        """The bounding box of the drawn metal on layer name that touches box, merged into one wire."""
+        region = db.Region(self.cell.shapes(self.layer(name))).merged()
+        touching = region.interacting(db.Region(box.to_db()))
+        if touching.is_empty():
+            raise ValueError(f"no {name} shape touches {box}")
+        if touching.count() > 1:
+            raise ValueError(f"{box} touches {touching.count()} separate {name} shapes")
+        found = touching.bbox()
+        return Box(found.left, found.bottom, found.right, found.top)
 
     @contextlib.contextmanager
     def group(self):
