@@ -4,6 +4,7 @@ import sys
 
 import klayout.db as db
 
+from .blocks.stage2 import cmfb
 from .draw import write_gds
 from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from .primitives.netlist import spice
@@ -25,6 +26,7 @@ CELLS = {
     "tgate_cancel": (tgate, tgate.TgateParams(cancel=True)),
     # the smallest fingers the kit allows, so the generator's edge is checked too
     "pair_nfet_min": (pair, pair.PairParams(w=3.36, l=0.15, fingers=8, pattern="ABAB", dummies=2)),
+    "cmfb": (cmfb, cmfb.CmfbParams()),
 }
 
 
