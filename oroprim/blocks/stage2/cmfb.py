@@ -48,8 +48,7 @@ class CmfbParams:
             raise ValueError(f"switch of {self.switch!r}: the switches are tgates, given by TgateParams")
         if self.switch.cancel:
             raise ValueError("the switch column has no routes for the cancelling rows of a tgate")
-        self.caps()
-        Column(self.switch)
+        floorplan(self)
 
     def caps(self):
         """The capacitor array: each group is named by its bottom plate, top plates on the cmc side."""
@@ -150,6 +149,19 @@ TOP_NETS = ("cmc", "stp", "stn")
 BOTTOM_NETS = ("outp", "outn", "sbp", "sbn")
 
 
+def floorplan(params):
+    """The switch column, the drawn array and the column's lowest switch's y, centred between the array's bus rows."""
+    column = Column(params.switch)
+    caps = cap_array.layout(params.caps(), "caps", db.Layout())
+    buses = {pin.name: pin.box for pin in caps.pins}
+    space = rule("m3.2") + SIDE // 2
+    lowest = max(buses[net].top for net in BOTTOM_NETS) + space - column.bus_y["a"]
+    highest = min(buses[net].bottom for net in TOP_NETS) - space - column.clock_y - (len(SWITCHES) - 1) * column.pitch
+    if highest < lowest:
+        raise ValueError(f"the switch column is {(lowest - highest) / 1000:.3f} um too tall for the room between the array's bus rows")
+    return column, caps, snap((lowest + highest) // 2)
+
+
 def layout(params, name="cmfb", library=None):
     """The capacitor array with the switch column against its right side, their p-tap rings touching.
 
@@ -160,21 +172,11 @@ def layout(params, name="cmfb", library=None):
     library = library or db.Layout()
     library.dbu = tech.DBU
     canvas = Canvas(library, name)
-    column = Column(params.switch)
-
-    caps = cap_array.layout(params.caps(), f"{name}_caps", db.Layout())
+    column, caps, base = floorplan(params)
     buses = canvas.insert(caps, 0, 0)
     ring = caps.extent
-
-    # column between the array's bottom and top bus rows, centred
-    half = SIDE // 2
-    space = rule("m3.2")
-    lowest = max(buses[net].top for net in BOTTOM_NETS) + space + half - column.bus_y["a"]
-    highest = min(buses[net].bottom for net in TOP_NETS) - space - half - column.clock_y - (len(SWITCHES) - 1) * column.pitch
-    if highest < lowest:
-        raise ValueError("the switch column is taller than the room between the array's bus rows")
     dx = ring.right - column.n_outer.left
-    base = snap((lowest + highest) // 2)
+    half = SIDE // 2
 
     # switches, top first
     stacks = {}
