@@ -83,10 +83,16 @@ class Pin:
 
 
 class Canvas:
-    """One cell being drawn, with its ports in the order they were labelled."""
+    """One cell being drawn, with its ports in the order they were labelled.
 
-    def __init__(self, layout, name):
+    contact_pitch (nm) spreads the cuts of every contact row drawn on the canvas to at most one
+    per pitch. A wide block drawn with dense contacts extracts into a resistor mesh too large to
+    simulate, and the contacts' own resistance stays small beside the devices'.
+    """
+
+    def __init__(self, layout, name, contact_pitch=None):
         self.layout = layout
+        self.contact_pitch = contact_pitch
         self.cell = layout.create_cell(name)
         self.pins = []
         self.extent = None
@@ -164,6 +170,8 @@ class Canvas:
 
 def cut_row(canvas, cut, box, size, space, along="y"):
     """Cuts of one size spread evenly along a box that is one cut wide. Returns their boxes."""
+    if canvas.contact_pitch:
+        space = max(space, canvas.contact_pitch - size)
     length = box.height if along == "y" else box.width
     count = max(1, (length + space) // (size + space))
     if length < size:

@@ -80,11 +80,11 @@ def netlist(params, name="res_array"):
     return module
 
 
-def layout(params, name="res_array", library=None):
+def layout(params, name="res_array", library=None, contact_pitch=None):
     """Segments side by side in one row, in series through straps that alternate between the lower and upper heads."""
     library = library or db.Layout()
     library.dbu = tech.DBU
-    canvas = Canvas(library, name)
+    canvas = Canvas(library, name, contact_pitch)
     pitch = nm(params.w) + spacing()
     drawn = [resistor.draw_segment(canvas, params.w, params.l, x=k * pitch) for k in range(len(params.order()))]
     span = drawn[0].poly.union(drawn[-1].poly)

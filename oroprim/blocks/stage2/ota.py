@@ -162,12 +162,13 @@ def netlist(params, name="ota"):
 
 BUS = 300           # nm, bus width of the OTA's rows, wide enough for a via2 anywhere along it
 GAP = 2000          # nm between blocks
+CONTACT_PITCH = 1000
 TRUNK = {"vdd": 1200, "vss": 1200}
 
 
 def row_block(device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=()):
     """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets."""
-    canvas = Canvas(db.Layout(), "row")
+    canvas = Canvas(db.Layout(), "row", CONTACT_PITCH)
     canvas.layout.dbu = tech.DBU
     drawn = draw_matched_row(canvas, device, w, l, gates, nets, top=top, bottom=bottom, buses=buses, tied_up=tied_up,
                              bus_width=BUS)
@@ -201,7 +202,7 @@ def mirror_row(params, ports):
 
 
 def resistor_block(params, ports):
-    drawn = res_array.layout(params, "zero", db.Layout())
+    drawn = res_array.layout(params, "zero", db.Layout(), CONTACT_PITCH)
     return Block(drawn, [Terminal(ports[pin.name], pin.layer, pin.box) for pin in drawn.pins])
 
 
