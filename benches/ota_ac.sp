@@ -1,0 +1,55 @@
+OTA open-loop differential gain at 10 Hz
+
+* cm_gain stands for the passive switched-capacitor network, whose output rises with
+* the output common mode; a negative value is a wrong polarity and must fail
+.param cm_gain=1
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+Vcmi vcmi 0 0.25
+
+* the bias current comes from its own supply, so that i(Vdd) is the OTA's alone
+Vbias bias 0 {vdd}
+Ibias bias ibias 10u
+
+* ideal common-mode loop
+Ecm cmc 0 vol='v(vcm) + cm_gain * ((v(outp) + v(outn)) / 2 - v(vcm))'
+
+* the DC loop holds each input at vcmi plus a low-passed copy of half the
+* differential output, with its corner near 0.2 nHz, far below 10 Hz. It is closed
+* differentially, because closing it per output about vcm also feeds the output
+* common mode back to the inputs and gives a second operating point with the pair off
+Edp dp vcmi vol='(v(outn) - v(outp)) / 2'
+Edn dn vcmi vol='(v(outp) - v(outn)) / 2'
+Rlp lpp dp 1G
+Rln lpn dn 1G
+Clp lpp vcmi 1
+Cln lpn vcmi 1
+Vinp inp lpp dc 0 ac 0.5
+Vinn inn lpn dc 0 ac -0.5
+
+Xdut inp inn outp outn cmc vcm vcmi ibias vdd 0 ota
+
+.control
+op
+let errp = abs(v(inp) - v(vcmi))
+let errn = abs(v(inn) - v(vcmi))
+let vin_error_mv = 1000 * errp
+if errn > errp
+  let vin_error_mv = 1000 * errn
+end
+let vout_cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+print vin_error_mv vout_cm_error_mv
+
+* a gain taken with an input off vcmi belongs to another operating point, so the
+* bench prints none, and the row fails for want of it
+ac lin 1 10 10
+let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
+let dc_gain_db = 20 * log10(gain)
+if op1.vin_error_mv <= 10
+  echo "dc_gain_db = $&dc_gain_db"
+else
+  echo "no gain printed, an input is $&op1.vin_error_mv mV off vcmi"
+end
+.endc
+.end
