@@ -168,6 +168,9 @@ Rdn dn inn 1e13
 
 Xdut {nodes} {TOP}
 
+* the extracted netlist's wiring makes a matrix that KLU factors several times faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -25,6 +25,9 @@ class Block:
     canvas: object
     terminals: list
     extent: Box = None
+    name: str = None
+    tap: str = None     # the kind of its guard ring, "p" or "n", where it holds devices
+    placed: Box = None  # its extent where place() put it
 
     def __post_init__(self):
         self.extent = self.extent or self.canvas.extent
@@ -61,6 +64,7 @@ def place(canvas, lines, gap, origin=(0, 0)):
             dx, dy = x - block.extent.left, y - block.extent.bottom
             canvas.insert(block.canvas, dx, dy)
             moved = block.extent.moved(dx, dy)
+            block.placed = moved
             band = moved if band is None else band.union(moved)
             terminals += [Terminal(one.net, one.layer, one.box.moved(dx, dy)) for one in block.terminals]
             x = moved.right + gap

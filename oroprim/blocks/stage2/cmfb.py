@@ -37,7 +37,9 @@ class CmfbParams:
     sense_units: int = 2          # Cc, each side, MiM units
     switched_units: int = 2       # Cs, each side
     unit: float = 4.0             # MiM side, um
-    switch: tgate.TgateParams = tgate.TgateParams(wn=1.0, wp=2.0, fingers_n=2, fingers_p=4)
+    # the p device of 0.42/0.35 um carries about the channel charge of the n pair of 0.84/0.15 um,
+    # so the injection of the switches on cmc largely cancels
+    switch: tgate.TgateParams = tgate.TgateParams(wn=0.84, wp=0.42, fingers_n=2, fingers_p=1)
 
     def __post_init__(self):
         for name in ("sense_units", "switched_units"):

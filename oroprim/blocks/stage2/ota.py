@@ -20,7 +20,8 @@ class OtaParams:
     pair_w: float = 60.0          # each input device, um
     pair_l: float = 0.75
     pair_fingers: int = 8
-    replica_fingers: int = 2      # of the input device's finger, at a tenth of the tail current
+    replica_w: float = 12.0       # at the input devices' current density, from one reference unit
+    replica_fingers: int = 2
     mirror_w: float = 12.0        # pmos reference finger; a unit is two fingers, 10 uA
     mirror_l: float = 0.5
     tail_ratio: int = 10          # tail units against the reference unit
@@ -39,12 +40,12 @@ class OtaParams:
     control_l: float = 0.5
     cascode_bias_w: float = 0.5   # diode that sets the cascode gates
     cascode_bias_l: float = 4.0
-    cmfb_w: float = 40.0          # cmfb pair, each device
+    cmfb_w: float = 16.0          # cmfb pair, each device
     cmfb_l: float = 1.0
     cmfb_fingers: int = 8
     cmfb_mirror_w: float = 6.0    # one unit of the cmfb pmos mirror, two of them a side
     cmfb_mirror_l: float = 0.35
-    miller_units: int = 14        # MiM units of 4 um, each side
+    miller_units: int = 12        # MiM units of 4 um, each side
     unit: float = 4.0
     zero_w: float = 1.41          # series resistor of each Miller capacitor
     zero_l: float = 1.0
@@ -76,7 +77,7 @@ class OtaParams:
         return {
             "pair": pmos_pair,
             "second": pair.PairParams(device="nfet_01v8", w=self.second_w, l=self.second_l, fingers=self.second_fingers),
-            "cmfb_pair": pair.PairParams(device="nfet_01v8", w=self.cmfb_w, l=self.cmfb_l, fingers=self.cmfb_fingers),
+            "cmfb_pair": pair.PairParams(device="nfet_01v8_lvt", w=self.cmfb_w, l=self.cmfb_l, fingers=self.cmfb_fingers),
             "cmfb_mirror": mirror.MirrorParams(device="pfet_01v8", w=self.cmfb_mirror_w, l=self.cmfb_mirror_l, ratios=(2, 2)),
             "zero": res_array.ResArrayParams(w=self.zero_w, l=self.zero_l, segments=1, taps=()),
         }
@@ -97,13 +98,13 @@ class OtaParams:
         load_a, load_b = Unit("nr", "y1a", "vss"), Unit("nr", "y1b", "vss")
         half = [load_a if k % 4 in (0, 3) else load_b for k in range(self.load_units)]
         bias = half + [Unit("ibias", "nb0", "vss"), Unit("nr", "cs", "vss"), Unit("nr", "nr0", "vss"),
-                       Unit("nr", "cs", "vss"), Unit("ibias", "nb1", "vss")] + half[::-1]
-        bias_cascodes = [Unit("vbc", "ibias", "nb0"), Unit("vbc", "pb", "nb1"), Unit("vbc", "nr", "nr0"), Unit("vbc", "vcd", "ncd")]
+                       Unit("nr", "cs", "vss"), Unit("ibias", "pb", "vss")] + half[::-1]
+        bias_cascodes = [Unit("vbc", "ibias", "nb0"), Unit("vbc", "nr", "nr0"), Unit("vbc", "vcd", "ncd")]
         load_cascodes = [Unit("vbc", "x1a", "y1a")] * self.load_cascode_units + [Unit("vbc", "x1b", "y1b")] * self.load_cascode_units
         return {
             "tail": build_row("tail", "pfet_01v8", self.mirror_w, self.mirror_l, tail, "vdd", "pb", tied_up=["pb"]),
             "sources": build_row("sources", "pfet_01v8", self.source_w, self.mirror_l, sources, "vdd", "pb"),
-            "replica": build_row("replica", "pfet_01v8", self.pair_finger_w, self.pair_l,
+            "replica": build_row("replica", "pfet_01v8", round(self.replica_w / self.replica_fingers, 6), self.pair_l,
                                  [Unit("vcmi", "nr", "r1")] * (self.replica_fingers // 2), "r1", "vcmi"),
             "bias": build_row("bias", "nfet_01v8", self.bias_w, self.bias_l, bias, "vss", "ibias", "nr"),
             "load_cascodes": build_row("load_cascodes", "nfet_01v8", self.cascode_w, self.cascode_l, load_cascodes, "vss", "vbc",
@@ -112,6 +113,8 @@ class OtaParams:
                                        "vss", apart="vss"),
             "control": build_row("control", "nfet_01v8", self.control_w, self.control_l,
                                  [Unit("vcd", "y1a", "vss"), Unit("vcd", "ncd", "vss"), Unit("vcd", "y1b", "vss")], "vss", "vcd"),
+            "cmfb_load": build_row("cmfb_load", "pfet_01v8", round(self.cmfb_mirror_w / 2, 6), self.cmfb_mirror_l,
+                                   [Unit("pcx", "pcx", "vdd")] * 2, "vdd", "pcx", tied_up=["pcx"]),
             "cascode_bias": build_row("cascode_bias", "nfet_01v8", self.cascode_bias_w, self.cascode_bias_l,
                                       [Unit("vbc", "vbc", "vss")], "vss", "vbc", tied_up=["vbc"]),
         }
@@ -121,7 +124,7 @@ class OtaParams:
         return {
             "pair": dict(da="x1a", db="x1b", ga="inp", gb="inn", s="vs", b="vs"),
             "second": dict(da="outp", db="outn", ga="x1a", gb="x1b", s="vss", b="vss"),
-            "cmfb_pair": dict(da="vdd", db="pcd", ga="cmc", gb="vcm", s="cs", b="vss"),
+            "cmfb_pair": dict(da="pcx", db="pcd", ga="cmc", gb="vcm", s="cs", b="vss"),
             "cmfb_mirror": dict(d0="pcd", d1="vcd", s="vdd", b="vdd"),
             "zero_a": dict(a="x1a", b="za", sub="vss"),
             "zero_b": dict(a="x1b", b="zb", sub="vss"),
@@ -166,7 +169,7 @@ CONTACT_PITCH = 1000
 TRUNK = {"vdd": 1200, "vss": 1200}
 
 
-def row_block(device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=()):
+def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=()):
     """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets."""
     canvas = Canvas(db.Layout(), "row", CONTACT_PITCH)
     canvas.layout.dbu = tech.DBU
@@ -179,25 +182,25 @@ def row_block(device, w, l, gates, nets, top, bottom, buses, body, names, tied_u
         canvas.rect("met1", Box(drawn.inner.left, strap.bottom, strap.left + rule("m1.1"), strap.top))
     terminals += [Terminal(names.get(net, net), "met2", bus) for net, bus in drawn.buses.items()]
     terminals.append(Terminal(body, "met1", drawn.body))
-    return Block(canvas, terminals)
+    return Block(canvas, terminals, name=name, tap="p" if tech.DEVICES[device]["kind"] == "n" else "n")
 
 
 def own_row(row):
-    return row_block(row.device, row.w, row.l, list(row.gates), list(row.nets), row.top, row.bottom, row.buses, row.body, {},
+    return row_block(row.name, row.device, row.w, row.l, list(row.gates), list(row.nets), row.top, row.bottom, row.buses, row.body, {},
                      row.tied_up)
 
 
-def pair_row(params, ports):
+def pair_row(name, params, ports):
     gates = ["g" + gate.lower() if gate != "dummy" else gate for gate in params.gate_order()]
     body = ports["b"]
-    return row_block(params.device, params.finger_w, params.l, gates, params.diffusion_order(), "ga", "gb",
+    return row_block(name, params.device, params.finger_w, params.l, gates, params.diffusion_order(), "ga", "gb",
                      ["da", "s", "db"], body, ports)
 
 
-def mirror_row(params, ports):
+def mirror_row(name, params, ports):
     gates = ["dummy" if owner is None else params.gate for owner in params.finger_order()]
     buses = [params.drains[0], "s"] + params.drains[1:]
-    return row_block(params.device, params.finger_w, params.l, gates, params.diffusion_order(), params.gate, None, buses,
+    return row_block(name, params.device, params.finger_w, params.l, gates, params.diffusion_order(), params.gate, None, buses,
                      ports["b"], ports, tied_up=["d0"] if params.diode else [])
 
 
@@ -231,12 +234,13 @@ def floorplan(params):
         [miller_block(params, *MILLER["miller_a"])],
         [miller_block(params, *MILLER["miller_b"])],
         [resistor_block(primitives["zero"], ports["zero_a"]), resistor_block(primitives["zero"], ports["zero_b"]),
-         pair_row(primitives["second"], ports["second"])],
-        [pair_row(primitives["cmfb_pair"], ports["cmfb_pair"]), own_row(rows["control"]), own_row(rows["cascode_bias"])],
+         pair_row("second", primitives["second"], ports["second"])],
+        [pair_row("cmfb_pair", primitives["cmfb_pair"], ports["cmfb_pair"])],
         [own_row(rows["bias"])],
-        [own_row(rows["load_cascodes"])],
-        [own_row(rows["bias_cascodes"])],
-        [pair_row(primitives["pair"], ports["pair"]), own_row(rows["replica"]), mirror_row(primitives["cmfb_mirror"], ports["cmfb_mirror"])],
+        [own_row(rows["load_cascodes"]), own_row(rows["control"])],
+        [own_row(rows["bias_cascodes"]), own_row(rows["cascode_bias"])],
+        [pair_row("pair", primitives["pair"], ports["pair"]), own_row(rows["replica"]),
+         mirror_row("cmfb_mirror", primitives["cmfb_mirror"], ports["cmfb_mirror"]), own_row(rows["cmfb_load"])],
         [own_row(rows["tail"])],
         [own_row(rows["sources"])],
     ]
@@ -258,3 +262,14 @@ def layout(params, name="ota", library=None):
     for port in PORTS:
         canvas.pin(port, "met3", trunks[port])
     return canvas
+
+
+def guarded_groups(params):
+    """Every device row of the OTA as the ring list names it: (name, the ring's tap, its box in um)."""
+    canvas = Canvas(db.Layout(), "ota")
+    canvas.layout.dbu = tech.DBU
+    lines = floorplan(params)
+    channel.place(canvas, lines, GAP)
+    return [(block.name, block.tap, [value / 1000 for value in (block.placed.left, block.placed.bottom, block.placed.right,
+                                                                  block.placed.top)])
+            for line in lines for block in line if block.tap]
