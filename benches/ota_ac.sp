@@ -30,6 +30,10 @@ Vinn inn lpn dc 0 ac -0.5
 
 Xdut inp inn outp outn cmc vcm vcmi ibias vdd 0 ota
 
+* a start near the operating point keeps the Newton steps away from voltages at which the
+* poly resistor's model overflows
+.nodeset v(outp)=0.9 v(outn)=0.9 v(cmc)=0.9 v(inp)=0.25 v(inn)=0.25
+
 .control
 op
 let errp = abs(v(inp) - v(vcmi))

@@ -43,8 +43,8 @@ class OtaParams:
     cmfb_w: float = 16.0          # cmfb pair, each device
     cmfb_l: float = 1.0
     cmfb_fingers: int = 8
-    cmfb_mirror_w: float = 6.0    # one unit of the cmfb pmos mirror, two of them a side
-    cmfb_mirror_l: float = 0.35
+    cmfb_mirror_w: float = 8.0    # one unit of the cmfb pmos mirror, two of them a side
+    cmfb_mirror_l: float = 0.5
     miller_units: int = 12        # MiM units of 4 um, each side
     unit: float = 4.0
     zero_w: float = 1.41          # series resistor of each Miller capacitor
