@@ -26,7 +26,9 @@ and ring mutations run against the primitive library.
        switches are NMOS only. The outputs stay at VCM.
      - OTA operating-point bench at every corner, with a ``[[goal]]`` of VDS - VDSAT of at
        least 50 mV. ota_dc_gain at ss_cold.
-     - open
+     - covered for the OTA in ``signoff run signoff/stage2.toml`` at commit 258a65b, on the OTA extracted with wire resistance. The input pair is pfet_01v8 60/0.75 um with its
+       well on its source. Every finger in use keeps 63.0 mV of VDS - VDSAT or more (least at
+       ss_cold), and ota_dc_gain reads 84.4 dB at ss_cold.
    * - 2
      - A transmission gate of standard devices (10/20 um) measured 80 kOhm at 0.9 V at ss,
        1.62 V and -40 C, and more than 2 kOhm from 0.74 V to 1.11 V. With 1.29 pF of Cs the
@@ -74,7 +76,9 @@ and ring mutations run against the primitive library.
        the supply current rises to about 0.95 mA.
      - settling_error at ss_hot and ss_cold. The operating-point bench prints GBW and phase
        margin at each corner.
-     - open
+     - OTA covered in ``signoff run signoff/stage2.toml`` at commit 258a65b, on the OTA extracted with wire resistance: GBW 129 MHz at ss_hot (goal 110 MHz) and 176 to 250 MHz
+       elsewhere, phase margin 73 to 82 degrees in the phi2 configuration, OTA current
+       0.47 mA to 0.55 mA. settling_error is open until the stage netlist exists.
    * - 6
      - A continuous-time CMFB pair that senses outputs swinging 0.3 V is 99 % steered at
        0.2 V. The common-mode loop gain then fell by 40 dB whenever the state passed
@@ -83,7 +87,11 @@ and ring mutations run against the primitive library.
      - Switched-capacitor CMFB, refreshed against VCM in the other phase. The OTA cell has a
        CMFB control input, and ota_ac closes the common-mode loop with an ideal amplifier.
      - ota_dc_gain. A full-scale sine at ss_cold that prints the output common mode.
-     - open
+     - partly covered in ``signoff run signoff/stage2.toml`` at commit 258a65b, on the OTA extracted with wire resistance: the OTA has the control input (cmc) and the cmfb cell
+       is the switched-capacitor network. The cm_settle bench closes the loop through the
+       real network with the clocks running and settles within 13.5 mV of VCM after 20
+       channel periods from both supplies at every corner. The full-scale sine needs the
+       stage and is open.
    * - 7
      - The comparator budget of 14 mV left out the kit's geometry factor (1.285) and the
        second input pair that compares against a ladder tap. Threshold mismatch alone gave
@@ -150,7 +158,9 @@ and ring mutations run against the primitive library.
      - minor
      - A 1:10 tail mirror, cut to 1:2 by the fault.
      - pytest builds the patched copy.
-     - open
+     - partly covered: the tail ratio is OtaParams.tail_ratio, 10 by default, and
+       test_tail_mirror_ratio_sets_the_tail_units builds a ratio of 2. The fault itself
+       waits for the settling bench (unbuilt:fault:tail_fifth).
    * - 14
      - The settling bench forced u = +1 with y22\* = -2, a step of 3 LSB that the loop cannot
        reach, and stage2 has no way to force y22\*.
@@ -221,9 +231,13 @@ and ring mutations run against the primitive library.
        mode). The ideal amplifier of ota_ac has the same sign as the passive network, and an
        OTA bench is closed by the real switched-capacitor network.
      - The CMFB polarity of the OTA. ota_dc_gain with the switched-capacitor CMFB.
-     - open. The OTA is not built yet. The rule stands in Stage design rules, section OTA
-       common-mode feedback. The pending rows are unbuilt:stage2:ota:cmfb_polarity and
-       unbuilt:stage2:spec:ota_dc_gain:sc_cmfb.
+     - covered in ``signoff run signoff/stage2.toml`` at commit 258a65b, on the OTA extracted with wire resistance. An NMOS pair inside the OTA compares cmc with vcm, and its
+       vcm-side drain is mirrored onto the controlled part of the first-stage loads, so
+       raising cmc lowers the output common mode. test_ota_netlist_lowers_the_output_common_mode_when_cmc_rises
+       reads that sign from the netlist and a copy with the pair's gates swapped reads the
+       other. ota_ac closes the loop with an ideal amplifier of gain +1 and measures 76.8 dB
+       to 84.4 dB; with -1 in a copy of the bench both outputs latch at a supply. cm_settle
+       closes it through the real network.
    * - 20
      - The bit-stream gate judged each decision against the model run open loop. One Q22
        decision inside the band (a 2 mV offset, 0.9 mV from the threshold, at period 43 of a
@@ -245,7 +259,11 @@ and ring mutations run against the primitive library.
        the output's departure, with the loop corner far below 10 Hz. The bench prints the
        input common mode and fails when it is not at VCMI.
      - ota_ac printing the input common mode at every corner.
-     - open. The OTA's benches are being written.
+     - covered in ``signoff run signoff/stage2.toml`` at commit 258a65b, on the OTA extracted with wire resistance. The loop is closed differentially (each input at VCMI plus a
+       low-passed half of the differential output), because a loop per output about VCM also
+       feeds the output common mode back to the inputs and gives ngspice a second operating
+       point with the pair off. The inputs sat within 0.05 mV of VCMI at every corner
+       against a goal of 10 mV, and the bench prints no gain when an input is further off.
    * - 22
      - At Q21's outer taps vinn and tapn sit at 0.6 V. At ss_cold an nfet_01v8 of 4/1 um with
        its source 0.1 V above ground carries 6.5 nA there, so that pair is off and the latch
