@@ -103,7 +103,7 @@ def test_deck_needs_every_port():
 
 def test_headroom_just_past_the_goal_names_its_finger():
     devices, _ = ota_op.mos_devices(case("schematic.spice"))
-    margin, path, vds, vdsat = ota_op.headroom(case("schematic.log"), devices)
+    margin, path, vds, vdsat = ota_op.headroom(case("schematic_op.txt"), devices)
     assert path == "xxpair.xm2"
     assert 1000 * margin == pytest.approx(49.9)
     assert 1000 * margin < 50
@@ -111,7 +111,7 @@ def test_headroom_just_past_the_goal_names_its_finger():
 
 def test_headroom_takes_the_least_in_either_order():
     devices, _ = ota_op.mos_devices(case("schematic.spice"))
-    log = case("schematic.log")
+    log = case("schematic_op.txt")
     lines = log.splitlines()
     assert ota_op.headroom(log, devices)[1] == "xxpair.xm2"
     assert ota_op.headroom("\n".join(reversed(lines)), list(reversed(devices)))[1] == "xxpair.xm2"
@@ -129,15 +129,15 @@ def test_headroom_takes_the_least_in_either_order():
 def test_missing_or_garbled_device_line_fails(old, new, message):
     devices, _ = ota_op.mos_devices(case("schematic.spice"))
     with pytest.raises(ota_op.BenchError, match=message):
-        ota_op.headroom(case("schematic.log").replace(old, new), devices)
+        ota_op.headroom(case("schematic_op.txt").replace(old, new), devices)
 
 
 def test_supply_current_must_be_there_once():
-    assert ota_op.supply(case("schematic.log")) == pytest.approx(0.000531855)
+    assert ota_op.supply(case("schematic_op.txt")) == pytest.approx(0.000531855)
     with pytest.raises(ota_op.BenchError):
-        ota_op.supply(case("schematic.log").replace("idd 0.000531855\n", ""))
+        ota_op.supply(case("schematic_op.txt").replace("idd 0.000531855\n", ""))
     with pytest.raises(ota_op.BenchError):
-        ota_op.supply(case("schematic.log") + "idd 0.0005\n")
+        ota_op.supply(case("schematic_op.txt") + "idd 0.0005\n")
 
 
 # loop figures
@@ -240,7 +240,7 @@ def run_script(tmp_path, body, netlist="schematic.spice"):
     (data / "common.txt").write_text("".join(f"{row[0]:.10e} {row[1].real:.10e} {row[1].imag:.10e}\n"
                                              for row in one_pole(30e6, -115)))
     (data / "step.txt").write_text("".join(f"{time:.6e} {value:.6e}\n" for time, value in ramp(120e6)))
-    shutil.copy(CASES / "schematic.log", data / "log")
+    shutil.copy(CASES / "schematic_op.txt", data / "log")
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(CASES / netlist),
                SIGNOFF_DIR=str(work), DATA=str(data),
                PATH=f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
