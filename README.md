@@ -60,17 +60,23 @@ and the sky130A kit under `PDK_ROOT`. It judges DRC, LVS, extraction and the spe
 rows over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
+There are two configurations. `signoff/primitives.toml` signs off the primitives' reference
+cells. `signoff/stage2.toml` holds the stage's cells that exist so far, the OTA and its
+common-mode feedback network, extracted with wire resistance, with their benches; the rows of
+the stage that are not built yet stand open in `signoff/pending`.
+
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | oroprim/tech | layer map and rule table |
-| oroprim/draw | shapes, contacts, via stacks and pin labels |
-| oroprim/devices | own-drawn MOS rows and tap rings |
+| oroprim/draw | shapes, contacts, via stacks, pin labels and the channel router of the blocks |
+| oroprim/devices | own-drawn MOS rows, MiM units, resistor segments, PNPs and tap rings |
 | oroprim/primitives | the primitives and their reference cells |
+| oroprim/blocks/stage2 | the stage's cells: the OTA and its switched-capacitor common-mode feedback |
 | oroprim/model | behavioural model of the stage and the cascade |
 | oroprim/checks | the guard-ring rule check |
-| benches | ngspice decks |
+| benches | ngspice decks and bench scripts; benches/study holds studies outside sign-off |
 | signoff | configurations, copies of the locked limits, open items |
 | tests | pytest suite, cases/, fixtures/, faults/ and misses.md |
 | doc | design notes and the design review |
