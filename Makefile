@@ -7,7 +7,7 @@ CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw lock clean
+.PHONY: all build test pytest signoff study study-dnw study-kickback lock clean
 
 all: build
 
@@ -41,6 +41,11 @@ study: build
 	  sed 1d benches/study/tap_pairing.sp; } > build/study/tap_pairing.sp
 	ngspice -b build/study/tap_pairing.sp > build/study/tap_pairing.log 2>&1
 	grep -E '^(tap_v|-?[0-9])' build/study/tap_pairing.log
+
+# kickback of the plan's latch onto ladder taps of some resistance; the deck loads the kit from PDK_ROOT
+study-kickback:
+	benches/study/run benches/study/kickback.sp tt 27 1.8
+	grep -E '^rtap_ohm' build/study/kickback_tt27.log
 
 # the kit's DRC on a deep n-well without its n-well ring
 study-dnw: build
