@@ -5,7 +5,8 @@ The table lists the findings against the plan of the second stage, the fix for e
 test or run that closes it. Findings 1 to 16 come from the plan's design review, findings
 17 to 19 from a second reading of the plan, and findings 20 to 23 from a reading of the plan
 before the stage's cells were built. Findings 24 to 31 come from random draws of parameters
-and ring mutations run against the primitive library.
+and ring mutations run against the primitive library, and finding 32 from a study of the
+comparator's kickback.
 
 .. list-table::
    :header-rows: 1
@@ -370,6 +371,19 @@ and ring mutations run against the primitive library.
      - test_cancelling_switch_keeps_its_gate_stacks_clear_of_the_columns. The cell
        tgate_lvt_min is signed off.
      - covered at commit 14bdd04.
+   * - 32
+     - The latch of the plan kicks its ladder taps: when its clocked tails turn on, the common
+       source of each own-side pair falls by different amounts, and the tap devices'
+       gate-source capacitance pulls the two tap nodes down unequally. Behind 200 ohm of tap
+       resistance, Q21's threshold at 0.6 V moved by 70.6 mV and at 0.2 V by 18.8 mV, at tt.
+     - serious
+     - The comparator and the threshold ladder keep the taps still through the decision: a
+       comparator whose common sources do not swing onto the taps, taps of low impedance in
+       the decision time, or both.
+     - The study benches/study/kickback.sp (``make study-kickback``), and comparator_offset,
+       whose bench drives the taps through the ladder's tap resistance.
+     - open. Found by the study at commit e10ae20; the rule stands in Stage design rules,
+       section Comparator.
 
 The plan's reviewers also found several figures sound, by hand work and short runs. The supply
 current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at

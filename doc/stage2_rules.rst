@@ -62,6 +62,53 @@ At a 0.6 V tap the crossed pairing has no usable gain, and a 1 % tail mismatch r
 decision point altogether. The own-side pairing keeps its full slope and decides at the tap.
 The figures are from ``make study`` at commit ccb8a51.
 
+Kickback on the ladder taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the clocked tails of the latch turn on, the common source of each own-side pair falls
+from about a threshold below its gates to near ground, and the gate-source capacitance of the
+tap devices pulls the tap nodes down with it. The pair whose gates sit higher falls further, so
+at a tap away from zero the two tap nodes are pulled down by different amounts and the
+threshold moves towards zero. The inputs, driven by the OTA or the summing network, see the
+same kick, but the comparator_offset bench drives them from ideal sources and its taps through
+the ladder's tap resistance.
+
+The study benches/study/kickback.sp, run by make study-kickback at commit {H} at tt,
+bisects the threshold of a latch of the plan's topology (low-threshold input and tap devices
+of 8/0.5 um, each pair on a clocked tail of 4/0.15 um, an inverter on each output and a NOR
+latch behind them), with the inputs ideal and each tap node behind a resistor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap resistance (ohm)
+     - error at -0.6 V (mV)
+     - error at -0.2 V (mV)
+     - error at 0.2 V (mV)
+     - error at 0.6 V (mV)
+   * - 1
+     - 0.3
+     - 0.1
+     - -0.1
+     - -0.3
+   * - 200
+     - 70.6
+     - 18.8
+     - -18.8
+     - -70.6
+   * - 2000
+     - 350.0
+     - 128.0
+     - -128.0
+     - -350.0
+
+A tap resistance of 200 ohm already moves Q21's outer threshold by 70 mV against the
+comparator_offset limit of 30 mV. The comparator therefore needs a structure that keeps its
+common sources from swinging onto the taps, or the ladder needs taps that the kickback cannot
+move in the decision time, or both; a latch drawn as in this study does not meet the row.
+An SR latch of NAND gates on the decision nodes loads them by its own state, so the latch in
+the study drives its NOR latch through an inverter on each output.
+
 Bit-stream comparison
 ---------------------
 
