@@ -7,7 +7,7 @@ CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw lock clean
+.PHONY: all build test pytest signoff study study-dnw study-ota lock clean
 
 all: build
 
@@ -46,6 +46,14 @@ study: build
 study-dnw: build
 	$(PY) benches/study/dnw_nowell.py
 	signoff run benches/study/dnw_nowell.toml --only drc -v || true
+
+# the OTA's open-loop response on the extracted netlist and its plot, the hand calculation and
+# the output swing on the schematic
+study-ota: build
+	signoff sim benches/study/ota_study.toml ota_bode --corner tt,ss_hot
+	signoff sim benches/study/ota_study.toml ota_hand --schematic --corner tt,ss_hot
+	signoff sim benches/study/ota_study.toml ota_swing --schematic --corner ss_hot,ss_cold
+	$(PY) benches/study/ota_bode_plot.py
 
 # copies the locked specification; CI reads the committed copies
 lock:
