@@ -185,8 +185,8 @@ the spacer fingers (gate on vss) between units of other nets.
 The cmfb cell, described in Switched-capacitor common-mode feedback, holds two sense capacitors
 of 2 units each from outp and outn to cmc and two switched capacitors of 2 units each, refreshed
 to vcm in phi1 and placed beside the sense capacitors in phi2. Its eight switches are
-transmission gates of nfet_01v8_lvt 1.0 um by 0.15 um in 2 fingers and pfet_01v8_lvt 2.0 um by
-0.35 um in 4 fingers.
+transmission gates of nfet_01v8_lvt 0.84 um by 0.15 um in 2 fingers and pfet_01v8_lvt 0.42 um
+by 0.35 um in one finger (``CmfbParams`` at its defaults).
 
 Layout
 ------
