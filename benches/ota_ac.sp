@@ -13,7 +13,8 @@ Vbias bias 0 {vdd}
 Ibias bias ibias 10u
 
 * ideal common-mode loop
-Ecm cmc 0 vol='v(vcm) + cm_gain * ((v(outp) + v(outn)) / 2 - v(vcm))'
+Ecm cme 0 vol='v(vcm) + cm_gain * ((v(outp) + v(outn)) / 2 - v(vcm))'
+Vcmj cmc cme dc 0 ac 0
 
 * the DC loop holds each input at vcmi plus a low-passed copy of half the
 * differential output, with its corner near 0.2 nHz, far below 10 Hz. It is closed
@@ -45,15 +46,33 @@ end
 let vout_cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 print vin_error_mv vout_cm_error_mv
 
-* a gain taken with an input off vcmi belongs to another operating point, so the
-* bench prints none, and the row fails for want of it
+* the common-mode loop gain at 10 Hz, broken at cmc. An operating point holds on either
+* sign of the loop, because the analysis does not ask whether it is stable, so the sign is
+* read here: negative feedback gives a positive real loop gain
+alter @Vinp[acmag] = 0
+alter @Vinn[acmag] = 0
+alter @Vcmj[acmag] = 1
+ac lin 1 10 10
+let cm_loop_gain = real(-v(cme) / v(cmc))
+print cm_loop_gain
+
+* a gain taken with an input off vcmi belongs to another operating point, and one taken
+* around a positive common-mode loop belongs to no stable one, so the bench prints none and
+* the row fails for want of it
+alter @Vcmj[acmag] = 0
+alter @Vinp[acmag] = 0.5
+alter @Vinn[acmag] = -0.5
 ac lin 1 10 10
 let gain = abs((v(outp) - v(outn)) / (v(inp) - v(inn)))
 let dc_gain_db = 20 * log10(gain)
-if op1.vin_error_mv <= 10
-  echo "dc_gain_db = $&dc_gain_db"
-else
+if op1.vin_error_mv > 10
   echo "no gain printed, an input is $&op1.vin_error_mv mV off vcmi"
+else
+  if ac1.cm_loop_gain <= 1
+    echo "no gain printed, the common-mode loop gain is $&ac1.cm_loop_gain"
+  else
+    echo "dc_gain_db = $&dc_gain_db"
+  end
 end
 .endc
 .end
