@@ -46,15 +46,28 @@ end
 let vout_cm_error_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
 print vin_error_mv vout_cm_error_mv
 
-* the common-mode loop gain at 10 Hz, broken at cmc. An operating point holds on either
-* sign of the loop, because the analysis does not ask whether it is stable, so the sign is
-* read here: negative feedback gives a positive real loop gain
+* the common-mode loop gain, broken at cmc. An operating point holds on either sign of the
+* loop, because the analysis does not ask whether it is stable, so the sign is read here, at
+* 100 kHz above the loop's dominant pole: negative feedback lags there by close to 90
+* degrees, positive feedback leads by as much. At 10 Hz the gain of some 1e4 leaves the
+* voltage at the break near 1e-5 of the injection, where the extracted netlist's numerical
+* error decides its sign
 alter @Vinp[acmag] = 0
 alter @Vinn[acmag] = 0
 alter @Vcmj[acmag] = 1
-ac lin 1 10 10
-let cm_loop_gain = real(-v(cme) / v(cmc))
-print cm_loop_gain
+ac lin 1 100k 100k
+let tcm = -v(cme) / v(cmc)
+let cm_loop_db = db(tcm)
+let cm_loop_phase_deg = 180 / pi * cph(tcm)
+print cm_loop_db cm_loop_phase_deg
+let negative_loop = 0
+if cm_loop_db > 0
+  if cm_loop_phase_deg < 0
+    if cm_loop_phase_deg > -180
+      let negative_loop = 1
+    end
+  end
+end
 
 * a gain taken with an input off vcmi belongs to another operating point, and one taken
 * around a positive common-mode loop belongs to no stable one, so the bench prints none and
@@ -68,8 +81,8 @@ let dc_gain_db = 20 * log10(gain)
 if op1.vin_error_mv > 10
   echo "no gain printed, an input is $&op1.vin_error_mv mV off vcmi"
 else
-  if ac1.cm_loop_gain <= 1
-    echo "no gain printed, the common-mode loop gain is $&ac1.cm_loop_gain"
+  if ac1.negative_loop < 0.5
+    echo "no gain printed, the common-mode loop at 100 kHz has $&ac1.cm_loop_db dB at $&ac1.cm_loop_phase_deg degrees"
   else
     echo "dc_gain_db = $&dc_gain_db"
   end
