@@ -77,8 +77,10 @@ centre, with a dummy in the centre cell and a ring of 16 dummies around the grid
      - stn
      - sbn
 
-Every switch is a tgate of nfet_01v8_lvt 1.0 um by 0.15 um in 2 fingers and pfet_01v8_lvt
-2.0 um by 0.35 um in 4 fingers, with one dummy finger at each end of each row. Its n-gates (en)
+Every switch is a tgate of nfet_01v8_lvt 0.84 um by 0.15 um in 2 fingers and pfet_01v8_lvt
+0.42 um by 0.35 um in 1 finger, with one dummy finger at each end of each row. The p device
+holds about the channel charge of the n pair (0.147 um2 of gate against 0.126 um2), so the
+charge that the switches on cmc inject largely cancels. Its n-gates (en)
 take the phase and its p-gates (enb) the complement.
 
 .. list-table::
@@ -141,28 +143,18 @@ gate strap joins a clock trunk to the gates. The array's top-plate buses (cmc, s
 met3 from the array's top to their trunks, and its bottom-plate buses (outp, outn, sbp, sbn)
 rise from met1 to met3 at their right ends and run to theirs below the column.
 
-The cell measures 41.985 um by 39.255 um, implants and n-well included, which is 1648.1 um2.
-The array and its ring take 31.02 um of the width and the switch column 10.66 um.
+The cell measures 40.065 um by 39.255 um, implants and n-well included, which is
+1572.8 um2.
 
 Verification
 ------------
 
-The cell was checked alone by a configuration of kind analog on the sky130 kit, with the five
-corners of the stage's specification and extraction with wire resistance, written to
-build/cmfb_check.toml (not kept in the repository). The run was
-``signoff run build/cmfb_check.toml --only drc,lvs,pex`` at commit 26044fe.
+The cell is a cell of ``signoff/stage2.toml``, extracted with wire resistance. In
+``signoff run signoff/stage2.toml`` at commit d6dbb52 it had no violation in the kit's KLayout
+deck or in Magic's full rules, matched its schematic in 81 devices and 10 ports, and extracted
+157.5 fF and 2503 resistors of wiring. Antenna and density rules were not run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - check
-     - result
-   * - drc
-     - no violation in the kit's KLayout deck or in Magic's full rules
-   * - lvs
-     - 105 devices and 10 ports match
-   * - pex
-     - 176.8 fF and 2813 resistors of wiring
-
-Antenna and density rules were not run. No bench has simulated the cell, so its settling,
-charge injection and the common-mode loop with the OTA are not measured here.
+The cm_settle bench closes the OTA's common-mode loop through the extracted cell with the
+clocks running. Its settled common mode lies within 13.5 mV of VCM at every corner of that run;
+the design notes of the OTA give the figures, and the effect of the switches' injection on
+them.

@@ -370,15 +370,24 @@ resistor's model overflows.
      - larger departure of either input from VCMI at the operating point
    * - vout_cm_error_mv
      - output common mode less VCM at the operating point
+   * - cm_loop_db, cm_loop_phase_deg
+     - gain and phase of the common-mode loop at 100 kHz, broken at cmc
 
 When an input lies more than 10 mV from VCMI, the bench prints no gain, so the row fails for
-want of a figure, and the goal on vin_error_mv fails too. With G = -1 in a copy of the bench,
-on the extracted netlist of the design of commit 258a65b, both outputs settle at a supply at
-every corner and the gain reads -87 dB to -57 dB, so the row fails. On the schematic the same
-copy finds the
-balanced operating point at tt and ss_hot and reads the normal gain there (81.54 dB and
-77.05 dB), because an operating point says nothing about the stability of the loop around it.
-The catch of a wrong polarity therefore rests on the corners where ngspice falls to a supply.
+want of a figure, and the goal on vin_error_mv fails too. An operating point holds on either
+sign of the common-mode loop, because the analysis does not ask whether it is stable: with
+G = -1 in a copy of the bench, on the schematic of the design of commit 258a65b, ngspice found
+the balanced operating point at tt and ss_hot and a normal gain there. The bench therefore
+breaks the common-mode loop at cmc in a second AC analysis at 100 kHz, above the loop's
+dominant pole, and prints its gain cm_loop_db and phase cm_loop_phase_deg. Negative feedback
+lags there by close to 90 degrees and positive feedback leads by as much, and the bench prints
+no gain unless the loop has gain and lags. At 10 Hz the loop gain of some 1e4 leaves the
+voltage at the break near 1e-5 of the injection, and on the extracted netlist its sign came
+out wrong there, so the check is not made at 10 Hz. At commit d7bb6c5 the loop reads 46.7 dB to
+52.5 dB at -89.9 to -91.0 degrees on the extracted netlist over the five corners
+(signoff sim signoff/stage2.toml ota_ac). In copies of the bench with G = -1 at tt it reads
+50.2 dB at +90.4 degrees on the schematic and -117 dB on the extracted netlist, where both
+outputs sit at a supply, and both copies print no gain.
 
 Operating point and loop
 ~~~~~~~~~~~~~~~~~~~~~~~~
