@@ -512,6 +512,11 @@ The CPU times (user and system) are those of ``time signoff sim signoff/stage2.t
 signoff/stage2.toml ota cmfb`` does in 6 s. The spec check of the whole sign-off run took
 494 s with its corners in parallel.
 
+A whole ``.ci/run`` on a clean clone of commit c990bde, with HOME empty, took 11 min 16 s on
+8 cores (50.6 CPU minutes, of which 525 s of wall time for signoff/stage2.toml) and 28 min
+40 s under ``taskset -c 0,1`` (1533 s for signoff/stage2.toml), against the 60 minutes that CI
+may take.
+
 Hand calculations
 -----------------
 
