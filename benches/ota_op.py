@@ -29,6 +29,13 @@ SLEW_WINDOW = 0.5e-9
 
 DATA = ("differential.txt", "common.txt", "step.txt")
 
+# the supplies of every OTA deck; the bias comes from its own supply, so that i(Vdd) is the OTA's alone
+SUPPLIES = """Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+Vcmi vcmi 0 0.25
+Vbias bias 0 {vdd}
+Ibias bias ibias 10u"""
+
 
 class BenchError(Exception):
     pass
@@ -129,11 +136,7 @@ def deck(header, netlist, devices, ports):
 .include {header}
 .include {netlist}
 
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 0.9
-Vcmi vcmi 0 0.25
-Vbias bias 0 {{vdd}}
-Ibias bias ibias 10u
+{SUPPLIES}
 
 * ideal common-mode sense, after the injection
 Ecm cmc 0 vol='(v(fp) + v(fn)) / 2'
@@ -359,9 +362,7 @@ def slew(rows, start=STEP_AT, window=SLEW_WINDOW):
 def figures(folder, devices):
     """The bench's figures from the log and data files in folder, and a line on the least headroom."""
     log = (folder / "ota_op.log").read_text()
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"ngspice: {errors[0].strip()}")
+    check_log(log)
     for name in DATA:
         if not (folder / name).exists():
             raise BenchError(f"ngspice wrote no {name}")
@@ -384,23 +385,39 @@ def figures(folder, devices):
     return found, note
 
 
-def main():
+def check_log(log):
+    """Fails on the first line where ngspice reports an error or an aborted analysis."""
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError(f"ngspice: {errors[0].strip()}")
+
+
+def environment():
+    """The kit header, the netlist and the run folder that sign-off hands a command bench."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], pathlib.Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise BenchError(f"{missing} is not set")
-    devices, ports = mos_devices(pathlib.Path(netlist).read_text())
 
+
+def run_deck(folder, name, text):
+    """Writes and runs one deck in folder with one thread, keeps its log as name.log and returns it."""
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "ota_op.sp").write_text(deck(header, netlist, devices, ports))
-    for name in DATA:
-        (folder / name).unlink(missing_ok=True)
-    run = subprocess.run(["ngspice", "-b", "ota_op.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "ota_op.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
     if run.returncode != 0:
         raise BenchError(f"ngspice exited with {run.returncode}")
+    return log
+
+
+def main():
+    header, netlist, folder = environment()
+    devices, ports = mos_devices(pathlib.Path(netlist).read_text())
+    for name in DATA:
+        (folder / name).unlink(missing_ok=True)
+    run_deck(folder, "ota_op", deck(header, netlist, devices, ports))
 
     found, note = figures(folder, devices)
     print(note)

@@ -1,9 +1,7 @@
 import importlib.util
 import math
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 spec = importlib.util.spec_from_file_location("ota_op", pathlib.Path(__file__).resolve().parent.parent / "ota_op.py")
@@ -64,11 +62,7 @@ def deck(header, netlist, fingers, ports):
 .include {header}
 .include {netlist}
 
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 0.9
-Vcmi vcmi 0 0.25
-Vbias bias 0 {{vdd}}
-Ibias bias ibias 10u
+{ota_op.SUPPLIES}
 Ecm cmc 0 vol='v(vcm) + ((v(outp) + v(outn)) / 2 - v(vcm))'
 Edp dp vcmi vol='(v(outn) - v(outp)) / 2'
 Edn dn vcmi vol='(v(outp) - v(outn)) / 2'
@@ -161,28 +155,15 @@ def hand(grouped, values, unit, units):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set")
+    header, netlist, folder = ota_op.environment()
     text = pathlib.Path(netlist).read_text()
     devices, ports = ota_op.mos_devices(text)
     grouped = groups(devices)
     units = miller_units(text)
     fingers = [device for group in grouped.values() for device in group]
 
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "ota_hand.sp").write_text(deck(header, netlist, fingers, ports))
-    run = subprocess.run(["ngspice", "-b", "ota_hand.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ota_hand.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}")
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"ngspice: {errors[0].strip()}")
+    log = ota_op.run_deck(folder, "ota_hand", deck(header, netlist, fingers, ports))
+    ota_op.check_log(log)
 
     levels = {name: single(log, f"node_{name}") for name in ("outp", "outn", "inp")}
     found = hand(grouped, small_signal(log, fingers), single(log, "unit"), units)

@@ -1,8 +1,5 @@
 import importlib.util
-import os
 import pathlib
-import re
-import subprocess
 import sys
 
 spec = importlib.util.spec_from_file_location("ota_op", pathlib.Path(__file__).resolve().parent.parent / "ota_op.py")
@@ -31,11 +28,7 @@ echo level outn $&v(outn)
 .include {header}
 .include {netlist}
 
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 0.9
-Vcmi vcmi 0 0.25
-Vbias bias 0 {{vdd}}
-Ibias bias ibias 10u
+{ota_op.SUPPLIES}
 Ecm cmc 0 vol='v(vcm) + ((v(outp) + v(outn)) / 2 - v(vcm))'
 
 * the differential DC loop of ota_ac with a reference, which holds outp - outn at v(swing)
@@ -98,24 +91,11 @@ def least(runs, devices):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set")
+    header, netlist, folder = ota_op.environment()
     devices, ports = ota_op.mos_devices(pathlib.Path(netlist).read_text())
 
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "ota_swing.sp").write_text(deck(header, netlist, devices, ports))
-    run = subprocess.run(["ngspice", "-b", "ota_swing.sp"], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "ota_swing.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode}")
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b|aborted", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"ngspice: {errors[0].strip()}")
+    log = ota_op.run_deck(folder, "ota_swing", deck(header, netlist, devices, ports))
+    ota_op.check_log(log)
 
     found, worst = least(split_runs(log), devices)
     for name, (outputs, (margin, path, vds, vdsat)) in found.items():

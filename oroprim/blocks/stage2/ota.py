@@ -62,10 +62,9 @@ class OtaParams:
         if self.replica_fingers % 2:
             raise ValueError(f"{self.replica_fingers} replica fingers: the replica is drawn in units of two")
         mos.check_size("pfet_01v8", self.pair_finger_w, self.pair_l)
-        for row in self.rows().values():
-            row.__post_init__()
-        for params in self.primitives().values():
-            params.__post_init__()
+        # each row and primitive checks its own sizes as it is made
+        self.rows()
+        self.primitives()
 
     @property
     def pair_finger_w(self):
