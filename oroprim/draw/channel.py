@@ -85,7 +85,7 @@ def trunk_places(channel_x, nets, widths):
     return places
 
 
-def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0):
+def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0, slot_pitch=SLOT_PITCH, shared_risers=False):
     """Lifts every terminal to met4 on a track of its line and carries it right to its net's trunk.
 
     nets gives the trunks' order from the left, widths the width of any trunk wider than met3's
@@ -120,16 +120,25 @@ def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0):
                 used_tracks.append(track)
             span = (min(y, track) - PAD, max(y, track) + PAD)
 
-            # a place along the wire whose met3 riser meets no other riser of the line
+            # a place along the wire whose met3 riser meets no other riser of the line; a wire
+            # too short for the edge margins is lifted at its centre, where the riser's own pad encloses the via
             low, high = one.box.left + EDGE, one.box.right - EDGE
-            grid = range(-(-band.left // SLOT_PITCH) * SLOT_PITCH, band.right + 1, SLOT_PITCH)
+            grid = range(-(-band.left // slot_pitch) * slot_pitch, band.right + 1, slot_pitch)
             candidates = [x for x in grid if low <= x <= high] or [one.box.center_x // GRID_NM * GRID_NM]
-            free = [x for x in candidates if not any(abs(x - other) < SLOT_PITCH and span[0] < top and bottom < span[1]
-                                                      for other, bottom, top in used_slots)]
-            if low > high or not free:
+            def clear(x):
+                # with shared_risers, risers of one net may overlap, but never stand a gap apart
+                return not any(abs(x - other) < slot_pitch and span[0] < top and bottom < span[1]
+                               and not (shared_risers and net == one.net and abs(x - other) < PAD)
+                               for other, bottom, top, net in used_slots)
+
+            free = [x for x in candidates if clear(x)]
+            if not free and low <= high:
+                # off the coarse grid, where a short wire has no free grid place
+                free = [x for x in range(-(-low // (10 * GRID_NM)) * 10 * GRID_NM, high + 1, 10 * GRID_NM) if clear(x)]
+            if not free:
                 raise ValueError(f"no free place to lift the {one.net} terminal at {one.box}")
             x = min(free, key=lambda value: abs(value - one.box.center_x))
-            used_slots.append((x, *span))
+            used_slots.append((x, *span, one.net))
             rise(canvas, one.layer, x, y)
             if track != y:
                 route(canvas, "met3", [(x, y), (x, track)], PAD)

@@ -9,14 +9,17 @@ rises; an inverter on each of its outputs drives an SR latch of NOR gates, which
 rest of the period. q is high when (inp - inn) > (tapp - tapn).
 """
 
+import collections
 import dataclasses
 
 import hdl21 as h
 import klayout.db as db
 
-from ...devices import mos
+from ...devices.taps import RING_WIDTH, ring_sides
+from ...draw import GRID_NM, Box, Canvas, channel, cut_row, nm, rule, via_point
 from ...primitives import pair, res_array
 from ...tech import sky130 as tech
+from . import ota
 from .rows import Row, Unit, build_row
 
 PORTS = ["inp", "inn", "tapp", "tapn", "clk", "q", "qb", "ibias", "vdd", "vss"]
@@ -31,11 +34,11 @@ class ComparatorParams:
     pre_w: float = 8.0            # each input and tap device, um
     pre_l: float = 1.0
     pre_fingers: int = 4
-    load_w: float = 0.69          # poly load segment
-    load_l: float = 10.0
+    load_w: float = 0.35          # poly load segment
+    load_l: float = 5.0
     load_segments: int = 2        # segments of each load
-    bias_w: float = 2.0           # tail finger; a unit of two fingers mirrors ibias
-    bias_l: float = 2.0
+    bias_w: float = 1.0           # tail finger; a unit of two fingers mirrors ibias
+    bias_l: float = 1.0
     tail_units: int = 2           # units of each preamplifier tail
     latch_w: float = 2.0          # latch input device, drawn as two fingers
     latch_l: float = 0.5
@@ -43,7 +46,7 @@ class ComparatorParams:
     cross_l: float = 0.5
     cross_p_w: float = 2.0        # cross-coupled pmos device, two fingers
     cross_p_l: float = 0.5
-    clock_tail_w: float = 2.0     # clocked tail finger, two fingers
+    clock_tail_w: float = 1.0     # clocked tail finger, four fingers
     clock_tail_l: float = 0.25
     reset_w: float = 0.5          # reset pmos finger, two a device
     reset_l: float = 0.5
@@ -56,7 +59,7 @@ class ComparatorParams:
                                   ("latch input", self.latch_w, self.latch_l, LEAST_LATCH_AREA),
                                   ("cross-coupled nmos", 2 * self.cross_w, self.cross_l, LEAST_LATCH_AREA),
                                   ("cross-coupled pmos", self.cross_p_w, self.cross_p_l, LEAST_LATCH_AREA),
-                                  ("clocked tail", 2 * self.clock_tail_w, self.clock_tail_l, LEAST_LATCH_AREA),
+                                  ("clocked tail", 4 * self.clock_tail_w, self.clock_tail_l, LEAST_LATCH_AREA),
                                   ("reset pmos", 2 * self.reset_w, self.reset_l, LEAST_LATCH_AREA)):
             area = round(w * l, 6)
             if area < least - 1e-9:
@@ -104,7 +107,7 @@ class ComparatorParams:
         return {
             "bias": build_row("bias", "nfet_01v8", self.bias_w, self.bias_l, bias, "vss", "ibias", tied_up=["ibias"]),
             "clock_tail": build_row("clock_tail", "nfet_01v8", self.clock_tail_w, self.clock_tail_l,
-                                    [Unit("clki", "tl", "vss")], "vss", "clki"),
+                                    [Unit("clki", "tl", "vss")] * 2, "vss", "clki"),
             "cross_n1": build_row("cross_n1", "nfet_01v8", self.cross_w, self.cross_l, [Unit("o2", "o1", "d1")], "vss", "o2"),
             "cross_n2": build_row("cross_n2", "nfet_01v8", self.cross_w, self.cross_l, [Unit("o1", "o2", "d2")], "vss", "o1"),
             "reset": build_row("reset", "pfet_01v8", self.reset_w, self.reset_l,
@@ -121,8 +124,11 @@ class ComparatorParams:
             # the SR latch: q = NOR(r, qb), qb = NOR(s, q)
             "nor_q_n": build_row("nor_q_n", "nfet_01v8", n, l, [Unit("r", "q", "vss"), Unit("qb", "q", "vss")], "vss", "r", "qb"),
             "nor_qb_n": build_row("nor_qb_n", "nfet_01v8", n, l, [Unit("s", "qb", "vss"), Unit("q", "qb", "vss")], "vss", "s", "q"),
-            "nor_q_p": Row("nor_q_p", "pfet_01v8", p, l, ("dummy", "r", "qb", "dummy"), ("vdd", "vdd", "mq", "q", "q"), "vdd", "r", "qb"),
-            "nor_qb_p": Row("nor_qb_p", "pfet_01v8", p, l, ("dummy", "s", "q", "dummy"), ("vdd", "vdd", "mqb", "qb", "qb"), "vdd", "s", "q"),
+            # two dummies at each end give the short stacks room for their routes
+            "nor_q_p": Row("nor_q_p", "pfet_01v8", p, l, ("dummy", "dummy", "r", "qb", "dummy", "dummy"),
+                           ("vdd", "vdd", "vdd", "mq", "q", "q", "q"), "vdd", "r", "qb"),
+            "nor_qb_p": Row("nor_qb_p", "pfet_01v8", p, l, ("dummy", "dummy", "s", "q", "dummy", "dummy"),
+                            ("vdd", "vdd", "vdd", "mqb", "qb", "qb", "qb"), "vdd", "s", "q"),
         }
 
 
@@ -151,3 +157,153 @@ def netlist(params, name="comparator"):
         module.add(modules[key]()(**{port: getattr(module, net) for port, net in connections[instance].items()}),
                    name=f"x{instance}")
     return module
+
+
+GAP = 2000          # nm between blocks
+TRUNK = {"vdd": 800, "vss": 800}
+# met3 risers of 500 nm pads keep m3.2 at this pitch
+SLOT_PITCH = 800
+
+
+def spacer(width):
+    """An empty block that keeps a line's first row off the cell's ring."""
+    canvas = Canvas(db.Layout(), "spacer")
+    canvas.layout.dbu = tech.DBU
+    return channel.Block(canvas, [], extent=Box(0, 0, width, 10))
+
+
+def floorplan(params):
+    """The comparator's blocks in lines from the bottom.
+
+    The cell's ring runs over the rings of the blocks at its edges. So every line starts with a
+    block in a p-tap ring, the widest line ends with one, and the first and last lines hold
+    p-tap blocks of one height.
+    """
+    rows = params.rows()
+    primitives = params.primitives()
+    ports = params.connections()
+    own = {name: ota.own_row(row, wide_straps=True) for name, row in rows.items()}
+
+    def whole(name):
+        return ota.pair_row(name, primitives[name], ports[name], wide_straps=True)
+
+    loads = ota.resistor_block(primitives["loads"], ports["loads"])
+    loads.name, loads.tap = "loads", "p"
+
+    return [
+        [whole("pre_a"), whole("pre_b")],
+        [loads, own["bias"]],
+        [whole("latch_in"), own["clock_tail"]],
+        [own["cross_n1"], own["reset"], whole("cross_p"), own["cross_n2"]],
+        [own["out_n"], own["out_p"]],
+        [own["clock_n"], own["clock_p"]],
+        [spacer(GAP), own["nor_q_p"], own["nor_qb_p"]],
+        [own["nor_q_n"], own["nor_qb_n"]],
+    ]
+
+
+def draw_cell_ring(canvas, inner, blocks):
+    """A p-tap ring around inner that runs over the rings of the blocks at its edges.
+
+    Where a block's ring lies under it, the block's own contacts serve, so the cell's ring is
+    contacted only between the blocks.
+    """
+    width = nm(RING_WIDTH)
+    margin = rule("nsd.5a")
+    for side in ring_sides(inner.grow(-margin), width + 2 * margin):
+        canvas.rect("psdm", side)
+    cut, clear = rule("licon.1"), rule("licon.7")
+    keep = rule("licon.7") + rule("licon.2")
+    for k, side in enumerate(ring_sides(inner, width)):
+        for layer in ("tap", "li", "met1"):
+            canvas.rect(layer, side)
+        along = "x" if k < 2 else "y"
+        low, high = (side.left, side.right) if along == "x" else (side.bottom, side.top)
+        low, high = low + width + clear, high - width - clear
+        taken = []
+        for block in blocks:
+            if block.left < side.right and side.left < block.right and block.bottom < side.top and side.bottom < block.top:
+                taken.append((block.left, block.right) if along == "x" else (block.bottom, block.top))
+        for start, end in free_spans(low, high, sorted(taken), keep):
+            if end - start < cut:
+                continue
+            if along == "x":
+                row = Box(start, side.center_y - cut // 2, end, side.center_y - cut // 2 + cut)
+            else:
+                row = Box(side.center_x - cut // 2, start, side.center_x - cut // 2 + cut, end)
+            cut_row(canvas, "licon", row, cut, rule("licon.2"), along)
+            cut_row(canvas, "mcon", row, rule("ct.1"), rule("ct.2"), along)
+
+
+def free_spans(low, high, taken, keep):
+    """The parts of low to high that lie at least keep from every taken span, snapped inward to the grid."""
+    spans, start = [], low
+    for begin, end in taken:
+        if begin - keep > start:
+            spans.append((start, begin - keep))
+        start = max(start, end + keep)
+    if high > start:
+        spans.append((start, high))
+    return [(-(-a // GRID_NM) * GRID_NM, b // GRID_NM * GRID_NM) for a, b in spans]
+
+
+def check_edges(lines):
+    """Refuses a plan whose blocks at the cell's edges are not all in p-tap rings, or would come too close to them."""
+    left = min(block.placed.left for line in lines for block in line)
+    right = max(block.placed.right for line in lines for block in line)
+    for k, line in enumerate(lines):
+        blocks = [block for block in line if block.tap is not None or block.terminals]
+        first, last = blocks[0], line[-1]
+        if first.placed.left == left and first.tap != "p":
+            raise ValueError(f"line {k} starts with {first.name}, which is not in a p-tap ring")
+        if last.placed.right == right and last.tap != "p":
+            raise ValueError(f"line {k} ends at the cell's edge with {last.name}, which is not in a p-tap ring")
+        if 0 < right - last.placed.right < GAP // 2:
+            raise ValueError(f"line {k} ends {right - last.placed.right} nm short of the cell's edge, too near its ring")
+    for line in (lines[0], lines[-1]):
+        if len({block.placed.height for block in line}) != 1 or any(block.tap != "p" for block in line):
+            raise ValueError("the first and last lines must hold p-tap blocks of one height")
+
+
+def layout(params, name="comparator", library=None):
+    """The blocks in lines inside one p-tap ring, each terminal carried on met4 to a met3 trunk right of the ring."""
+    library = library or db.Layout()
+    library.dbu = tech.DBU
+    canvas = Canvas(library, name)
+    lines = floorplan(params)
+    placed = channel.place(canvas, lines, GAP)
+    check_edges(lines)
+    ring = canvas.extent
+    inner = ring.grow(-nm(RING_WIDTH))
+    draw_cell_ring(canvas, inner, [block.placed for line in lines for block in line if block.tap == "p"])
+
+    # a net inside one block only, such as a stack's middle, needs no route
+    count = collections.Counter(one.net for terminals, _ in placed for one in terminals)
+    placed = [([one for one in terminals if count[one.net] > 1 or one.net in PORTS], band) for terminals, band in placed]
+    nets = sorted({one.net for terminals, _ in placed for one in terminals})
+    missing = set(PORTS) - set(nets)
+    if missing:
+        raise ValueError(f"ports {sorted(missing)} reach no block")
+    order = [net for net in PORTS if net not in TRUNK] + [net for net in nets if net not in PORTS] + list(TRUNK)
+    trunks = channel.route_lines(canvas, placed, ring.right + GAP, order, TRUNK, GAP // 2 - channel.TRACK_PITCH // 4,
+                                 SLOT_PITCH, shared_risers=True)
+
+    # the cell's ring joins the vss trunk on met1, under the other trunks
+    trunk = trunks["vss"]
+    y = trunk.bottom + channel.PAD // 2
+    canvas.rect("met1", Box(inner.right, y - channel.PAD // 2, trunk.center_x + channel.PAD // 2, y + channel.PAD // 2))
+    via_point(canvas, trunk.center_x, y, "met1", "met3", channel.PAD)
+    for port in PORTS:
+        canvas.pin(port, "met3", trunks[port])
+    return canvas
+
+
+def guarded_groups(params):
+    """The input and tap pairs as the ring list names them: (name, the ring's tap, its box in um)."""
+    canvas = Canvas(db.Layout(), "comparator")
+    canvas.layout.dbu = tech.DBU
+    lines = floorplan(params)
+    channel.place(canvas, lines, GAP)
+    return [(block.name, block.tap, [value / 1000 for value in (block.placed.left, block.placed.bottom, block.placed.right,
+                                                                  block.placed.top)])
+            for line in lines for block in line if block.name in ("pre_a", "pre_b")]

@@ -168,32 +168,47 @@ CONTACT_PITCH = 1000
 TRUNK = {"vdd": 1200, "vss": 1200}
 
 
-def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=()):
-    """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets."""
+def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=(), wide_straps=False):
+    """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets.
+
+    With wide_straps, every gate strap runs on met1 across the ring's inside, so that a short row
+    still offers the router several places to lift it, and a bus of the body's net is tied to the
+    ring inside the block.
+    """
     canvas = Canvas(db.Layout(), "row", CONTACT_PITCH)
     canvas.layout.dbu = tech.DBU
     drawn = draw_matched_row(canvas, device, w, l, gates, nets, top=top, bottom=bottom, buses=buses, tied_up=tied_up,
                              bus_width=BUS)
+    buses_out = dict(drawn.buses)
+    if wide_straps:
+        for net, strap in drawn.straps.items():
+            drawn.straps[net] = canvas.rect("met1", Box(drawn.inner.left + rule("m1.2"), strap.bottom,
+                                                        drawn.inner.right - rule("m1.2"), strap.top))
+        # a body bus reaches the ring through its first column, so it needs no riser of its own
+        first = drawn.row.columns[0]
+        if nets[0] == body and body in buses_out:
+            canvas.rect("met1", Box(drawn.inner.left, first.bottom, first.right, first.top))
+            del buses_out[body]
     terminals = [Terminal(names.get(net, net), "met1", strap) for net, strap in drawn.straps.items() if net != body]
     if bottom == body:
         # the fingers that keep units apart are tied to the ring on met1
         strap = drawn.straps[bottom]
         canvas.rect("met1", Box(drawn.inner.left, strap.bottom, strap.left + rule("m1.1"), strap.top))
-    terminals += [Terminal(names.get(net, net), "met2", bus) for net, bus in drawn.buses.items()]
+    terminals += [Terminal(names.get(net, net), "met2", bus) for net, bus in buses_out.items()]
     terminals.append(Terminal(body, "met1", drawn.body))
     return Block(canvas, terminals, name=name, tap="p" if tech.DEVICES[device]["kind"] == "n" else "n")
 
 
-def own_row(row):
+def own_row(row, wide_straps=False):
     return row_block(row.name, row.device, row.w, row.l, list(row.gates), list(row.nets), row.top, row.bottom, row.buses, row.body, {},
-                     row.tied_up)
+                     row.tied_up, wide_straps)
 
 
-def pair_row(name, params, ports):
+def pair_row(name, params, ports, wide_straps=False):
     gates = ["g" + gate.lower() if gate != "dummy" else gate for gate in params.gate_order()]
     body = ports["b"]
     return row_block(name, params.device, params.finger_w, params.l, gates, params.diffusion_order(), "ga", "gb",
-                     ["da", "s", "db"], body, ports)
+                     ["da", "s", "db"], body, ports, wide_straps=wide_straps)
 
 
 def mirror_row(name, params, ports):
