@@ -1,0 +1,11 @@
+* while clk is high, q and qb slew to the decision on (inp - inn) - (tapp - tapn) with
+* a 10 ps time constant, and while it is low they hold
+.subckt comparator inp inn tapp tapn clk q qb ibias vdd vss
+Bq vss q i = v(clk, vss) > v(vdd, vss) / 2 ? 1m * ((v(inp, inn) - v(tapp, tapn) > 0 ? v(vdd, vss) : 0) - v(q, vss)) : 0
+Bqb vss qb i = v(clk, vss) > v(vdd, vss) / 2 ? 1m * ((v(inp, inn) - v(tapp, tapn) > 0 ? 0 : v(vdd, vss)) - v(qb, vss)) : 0
+Cq q vss 10f
+Cqb qb vss 10f
+Rq q vss 1g
+Rqb qb vss 1g
+Rbias ibias vss 10k
+.ends

@@ -1,0 +1,187 @@
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from oroprim.blocks.stage2 import comparator
+from oroprim.primitives.netlist import spice
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "comparator.sp"
+IDEAL = pathlib.Path(__file__).parent / "cases" / "comparator_bench" / "ideal_comparator.spice"
+DUT = "Xdut inp inn tapp tapn clk q qb ibias vdd 0 comparator"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+CONDITION = re.compile(r"^tap (\S+) V, common mode moved (\S+) V: offset (\S+) mV", re.M)
+# half the bench's 0.25 mV resolution
+READ_MV = 0.125 + 1e-6
+FIRST = (-600.0, -13.5)
+LAST = (600.0, -13.5)
+
+
+def cell(folder):
+    path = folder / "comparator.spice"
+    path.write_text(spice(comparator.netlist(comparator.ComparatorParams())))
+    return path
+
+
+def run(folder, dut=DUT, cells=None, models=True):
+    """The bench at tt, 27 C and 1.8 V, its DUT line replaced by dut."""
+    title, body = DECK.read_text().split("\n", 1)
+    assert body.count(DUT + "\n") == 1, "the bench's DUT line is not found once"
+    header = [title]
+    if models:
+        header.append(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt")
+    header += [".temp 27", ".param vdd=1.8"]
+    if cells:
+        header.append(f".include {cells}")
+    deck = folder / "comparator.sp"
+    deck.write_text("\n".join(header) + "\n" + body.replace(DUT + "\n", dut + "\n"))
+    return subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+
+
+def figures(result):
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def key(tap_mv, shift_mv):
+    return round(tap_mv, 3), round(shift_mv, 3)
+
+
+def conditions(result):
+    """Offset in mV of each condition, by (tap, common-mode shift) in mV."""
+    found = {}
+    for tap, shift, offset in CONDITION.findall(result.stdout):
+        condition = key(1000 * float(tap), 1000 * float(shift))
+        assert condition not in found, f"condition {condition} searched twice"
+        found[condition] = float(offset)
+    return found
+
+
+def worst(found):
+    return key(found["worst_tap_mv"], found["worst_cm_mv"])
+
+
+def passed(result):
+    assert result.returncode == 0, result.stderr
+    assert "Error" not in result.stdout + result.stderr
+    found = figures(result)
+    assert sorted(found) == ["decision_ns", "idd_ua", "offset_mv", "worst_cm_mv", "worst_tap_mv"]
+    offsets = conditions(result)
+    assert len(offsets) == 24
+    return found, offsets
+
+
+def failed(result):
+    assert result.returncode != 0
+    assert "Error" in result.stdout + result.stderr
+    assert "offset_mv =" not in result.stdout
+
+
+def series(value_mv):
+    """A source in series with inp, its positive end towards the bench's Vinp."""
+    return f"Vseries inp inp_dut {value_mv}m\n" + DUT.replace("Xdut inp ", "Xdut inp_dut ")
+
+
+def at(condition, value_mv, elsewhere_mv):
+    """A source in series with inp of value_mv at one (tap, common-mode shift) in mV, and elsewhere_mv elsewhere."""
+    tap, shift = condition
+    test = f"abs(v(tapp, tapn) - {tap / 1000}) < 1m && abs((v(inp) + v(inn)) / 2 - 0.9 - {shift / 1000}) < 1m"
+    return f"Bseries inp inp_dut v = {test} ? {value_mv}m : {elsewhere_mv}m\n" + DUT.replace("Xdut inp ", "Xdut inp_dut ")
+
+
+@pytest.fixture(scope="module")
+def baseline(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("baseline")
+    return passed(run(folder, cells=cell(folder)))
+
+
+# the transistor cell
+
+def test_worst_of_the_conditions_is_printed(baseline):
+    found, offsets = baseline
+    assert abs(found["offset_mv"]) == max(abs(offset) for offset in offsets.values())
+    assert offsets[worst(found)] == pytest.approx(found["offset_mv"], abs=1e-6)
+    taps = sorted({tap for tap, _ in offsets})
+    assert taps == pytest.approx([-600, -216.254, -200, -72.085, 72.085, 200, 216.254, 600], abs=1e-3)
+    assert sorted({shift for _, shift in offsets}) == [-13.5, 0, 13.5]
+    assert found["decision_ns"] > 0
+    assert found["idd_ua"] > 0
+
+
+# A source on one input moves the common mode by half its value, which the cell turns
+# into as much as 2 mV more offset at the outer taps, so the known offset is split
+# between both inputs.
+@pytest.mark.parametrize("value_mv", [12, -12])
+def test_known_offset_is_read_within_1_mv(tmp_path, baseline, value_mv):
+    dut = (f"Vseriesp inp inp_dut {value_mv / 2}m\nVseriesn inn_dut inn {value_mv / 2}m\n"
+           + DUT.replace("Xdut inp inn ", "Xdut inp_dut inn_dut "))
+    found, offsets = passed(run(tmp_path, dut, cell(tmp_path)))
+    _, own = baseline
+    for condition, offset in offsets.items():
+        assert offset - own[condition] == pytest.approx(value_mv, abs=1), condition
+    assert offsets[worst(found)] == pytest.approx(found["offset_mv"], abs=1e-6)
+    assert abs(found["offset_mv"]) == max(abs(offset) for offset in offsets.values())
+    assert found["offset_mv"] - own[worst(found)] == pytest.approx(value_mv, abs=1)
+
+
+def test_never_crossing_fails(tmp_path):
+    result = run(tmp_path, series(100), cell(tmp_path))
+    failed(result)
+    assert "no crossing within 64 mV of the tap at -0.6 V with the input common mode moved by -0.0135 V" in result.stdout
+
+
+def test_stuck_output_fails(tmp_path):
+    dut = DUT.replace(" q qb ", " q_cell qb ") + "\nRstuck q 0 1k"
+    result = run(tmp_path, dut, cell(tmp_path))
+    failed(result)
+    assert "no crossing" in result.stdout
+
+
+def test_missing_cell_fails(tmp_path):
+    failed(run(tmp_path, models=False))
+
+
+# the ideal stand-in
+
+@pytest.mark.parametrize("value_mv", [12, -12, 63.5])
+def test_source_on_one_input_is_read(tmp_path, value_mv):
+    found, offsets = passed(run(tmp_path, series(value_mv), IDEAL, models=False))
+    for offset in offsets.values():
+        assert offset == pytest.approx(value_mv, abs=READ_MV)
+    assert found["offset_mv"] == pytest.approx(value_mv, abs=READ_MV)
+
+
+def test_just_past_the_bracket_fails(tmp_path):
+    result = run(tmp_path, series(64.5), IDEAL, models=False)
+    failed(result)
+    assert "no crossing within 64 mV of the tap at -0.6 V" in result.stdout
+
+
+def test_later_condition_never_crossing_fails(tmp_path):
+    result = run(tmp_path, at((200, 0), 100, 0), IDEAL, models=False)
+    failed(result)
+    assert "no crossing within 64 mV of the tap at 0.2 V with the input common mode moved by 0 V" in result.stdout
+
+
+def test_stuck_qb_fails_at_the_decision_time(tmp_path):
+    dut = DUT.replace(" q qb ", " q qb_cell ") + "\nRstuck qb 0 1k"
+    result = run(tmp_path, dut, IDEAL, models=False)
+    failed(result)
+    assert "q and qb did not both turn within 4 ns at the tap at -0.6 V" in result.stdout
+
+
+@pytest.mark.parametrize("condition, value_mv, elsewhere_mv", [
+    (FIRST, 12, -5),
+    (LAST, -12, 5),
+    ((200, 0), -5.5, 5),
+    ((-72.085, 13.5), 5.5, -5),
+])
+def test_largest_magnitude_is_picked_with_its_sign(tmp_path, condition, value_mv, elsewhere_mv):
+    found, offsets = passed(run(tmp_path, at(condition, value_mv, elsewhere_mv), IDEAL, models=False))
+    assert found["offset_mv"] == pytest.approx(value_mv, abs=READ_MV)
+    assert worst(found) == key(*condition)
+    for other, offset in offsets.items():
+        if other != key(*condition):
+            assert offset == pytest.approx(elsewhere_mv, abs=READ_MV)
