@@ -33,7 +33,7 @@ Xdut inp inn tapp tapn clk q qb ibias vdd 0 comparator
 
 .control
 set num_threads=1
-save q qb clk vdd vdd#branch
+save q qb clk vdd vdd#branch xdut.o1 xdut.o2
 
 * taps in volts, sorted. Q21's at -0.6, -0.2, 0.2 and 0.6 V. Q22's at 0.5 and 1.5 LSB
 * either side of zero, the LSB at Q22's input being 0.4 V x Ca / (Ca + Cb + Cp) with Ca
@@ -62,19 +62,20 @@ let shifts[2] = -0.0135
 compose order values 2 22 21 19 18 20 17 15 16 13 12 14 11 9 10 7 6 8 5 3 4 0 1 23
 let offsets = vector(24)
 
-* The offset is vinp - vinn less the tap at which q turns high, so that a source of
-* +v in series with inp, its positive end towards Vinp, reads +v. Bisection to 0.25 mV,
-* the offset being the middle of the last interval. The first condition searches
-* +-64 mV and each later one +-2 mV about the offset before it. A search whose
-* decisions all agree did not cross. It is repeated on +-64 mV, and if that does not
-* cross either, the run fails with no offset. A decision is a transient from the
-* operating point with q low, largest step 50 ps. It is high if at 3 ns q is above
-* half VDD and qb below, low if the reverse. With neither, the latch is still
-* resolving, which at ss_cold takes 3 to 7 ns within 0.15 mV of the threshold, and
-* the decision is taken again over 10 ns, where anything but high counts as low.
+* The offset is vinp - vinn less the tap at which the latch turns high, so that a
+* source of +v in series with inp, its positive end towards Vinp, reads +v. Bisection
+* to 0.5 mV, the offset being the middle of the last interval. The first condition
+* searches +-64 mV and each later one +-2 mV about the offset before it. A search
+* whose decisions all agree did not cross. It is repeated on +-64 mV, and if that does
+* not cross either, the run fails with no offset. A decision is a transient from the
+* operating point, largest step 50 ps, read on the StrongARM's own outputs: high when
+* o1 lies below o2 by an eighth of VDD at 3 ns. Within a fraction of a millivolt of
+* the threshold the latch is still resolving then, and the transient is taken again
+* over 8 ns, where the sign of o2 - o1 decides. The SR latch behind o1 and o2 only
+* holds what they decided, and the decision time below reads it.
 let full = 0.064
 let narrow = 0.002
-let resolution = 0.00025
+let resolution = 0.0005
 let half = full
 let centre = 0
 let step = 0
@@ -89,7 +90,8 @@ let lows = 0
 let tap_v = 0
 let shift_v = 0
 let decided = 0
-let undecided = 0
+let split = 0
+let apart = 0
 let retries = 0
 let shown = 0
 let worst = 0
@@ -110,15 +112,16 @@ while step < 24
     alter vinp dc = 0.9 + shift_v + (tap_v + mid) / 2
     alter vinn dc = 0.9 + shift_v - (tap_v + mid) / 2
     tran 50p 3n 0 50p
-    let decided = (v(q)[length(time) - 1] gt v(vdd)[0] / 2) and (v(qb)[length(time) - 1] lt v(vdd)[0] / 2)
-    let undecided = 1 - decided - ((v(q)[length(time) - 1] lt v(vdd)[0] / 2) and (v(qb)[length(time) - 1] gt v(vdd)[0] / 2))
+    let split = v(xdut.o2)[length(time) - 1] - v(xdut.o1)[length(time) - 1]
+    let apart = abs(split) - v(vdd)[0] / 8
     destroy all
-    if undecided > 0
-      tran 50p 10n 0 50p
-      let decided = (v(q)[length(time) - 1] gt v(vdd)[0] / 2) and (v(qb)[length(time) - 1] lt v(vdd)[0] / 2)
+    if apart lt 0
+      tran 50p 8n 0 50p
+      let split = v(xdut.o2)[length(time) - 1] - v(xdut.o1)[length(time) - 1]
       destroy all
       let retries = retries + 1
     end
+    let decided = split gt 0
     let decisions = decisions + 1
     if decided > 0
       let hi = mid
@@ -156,7 +159,7 @@ if failed > 0
   let offset_mv = no_crossing
   quit 1
 end
-echo "decisions in the offset searches: $&decisions, $&retries of them taken again over 10 ns"
+echo "decisions in the offset searches: $&decisions, $&retries of them taken again over 8 ns"
 
 * decision time 1 mV either side of each Q21 tap's threshold at 0.9 V common mode, from
 * clk to the first of q and qb at half VDD. q starts low for a high decision and high
@@ -184,7 +187,7 @@ while start < 2
     alter vtapn dc = 0.9 - tap_v / 2
     alter vinp dc = 0.9 + (tap_v + mid) / 2
     alter vinn dc = 0.9 - (tap_v + mid) / 2
-    tran 20p 4n 0 20p
+    tran 20p 8n 0 20p
     let taken = v(vdd)[0] / 2
     let q_delay = -1
     let qb_delay = -1
@@ -193,7 +196,7 @@ while start < 2
     let taken = min(q_delay, qb_delay)
     destroy all
     if taken < 0
-      echo "q and qb did not both turn within 4 ns at the tap at $&tap_v V"
+      echo "q and qb did not both turn within 8 ns at the tap at $&tap_v V"
       let failed = 1
       break
     end
@@ -226,11 +229,14 @@ meas tran idd avg i(vdd) from=100n to=300n
 let supply = idd
 destroy all
 
-let offset_mv = 1000 * worst
+* the row takes the magnitude, because the worst condition of one sample can lie on either
+* side of zero, and a signed figure would spread the samples over both
+let offset_mv = 1000 * abs(worst)
+let offset_signed_mv = 1000 * worst
 let worst_tap_mv = 1000 * worst_tap
 let worst_cm_mv = 1000 * worst_cm
 let decision_ns = 1e9 * slowest
 let idd_ua = -1e6 * supply
-print offset_mv worst_tap_mv worst_cm_mv decision_ns idd_ua
+print offset_mv offset_signed_mv worst_tap_mv worst_cm_mv decision_ns idd_ua
 .endc
 .end

@@ -67,7 +67,8 @@ def passed(result):
     assert result.returncode == 0, result.stderr
     assert "Error" not in result.stdout + result.stderr
     found = figures(result)
-    assert sorted(found) == ["decision_ns", "idd_ua", "offset_mv", "worst_cm_mv", "worst_tap_mv"]
+    assert sorted(found) == ["decision_ns", "idd_ua", "offset_mv", "offset_signed_mv", "worst_cm_mv", "worst_tap_mv"]
+    assert found["offset_mv"] == abs(found["offset_signed_mv"])
     offsets = conditions(result)
     assert len(offsets) == 24
     return found, offsets
@@ -101,8 +102,8 @@ def baseline(tmp_path_factory):
 
 def test_worst_of_the_conditions_is_printed(baseline):
     found, offsets = baseline
-    assert abs(found["offset_mv"]) == max(abs(offset) for offset in offsets.values())
-    assert offsets[worst(found)] == pytest.approx(found["offset_mv"], abs=1e-6)
+    assert abs(found["offset_signed_mv"]) == max(abs(offset) for offset in offsets.values())
+    assert offsets[worst(found)] == pytest.approx(found["offset_signed_mv"], abs=1e-6)
     taps = sorted({tap for tap, _ in offsets})
     assert taps == pytest.approx([-600, -216.254, -200, -72.085, 72.085, 200, 216.254, 600], abs=1e-3)
     assert sorted({shift for _, shift in offsets}) == [-13.5, 0, 13.5]
@@ -121,9 +122,9 @@ def test_known_offset_is_read_within_1_mv(tmp_path, baseline, value_mv):
     _, own = baseline
     for condition, offset in offsets.items():
         assert offset - own[condition] == pytest.approx(value_mv, abs=1), condition
-    assert offsets[worst(found)] == pytest.approx(found["offset_mv"], abs=1e-6)
-    assert abs(found["offset_mv"]) == max(abs(offset) for offset in offsets.values())
-    assert found["offset_mv"] - own[worst(found)] == pytest.approx(value_mv, abs=1)
+    assert offsets[worst(found)] == pytest.approx(found["offset_signed_mv"], abs=1e-6)
+    assert abs(found["offset_signed_mv"]) == max(abs(offset) for offset in offsets.values())
+    assert found["offset_signed_mv"] - own[worst(found)] == pytest.approx(value_mv, abs=1)
 
 
 def test_never_crossing_fails(tmp_path):
@@ -133,10 +134,11 @@ def test_never_crossing_fails(tmp_path):
 
 
 def test_stuck_output_fails(tmp_path):
+    # the searches read the latch's own outputs, so a stuck q fails at the decision time
     dut = DUT.replace(" q qb ", " q_cell qb ") + "\nRstuck q 0 1k"
     result = run(tmp_path, dut, cell(tmp_path))
     failed(result)
-    assert "no crossing" in result.stdout
+    assert "did not both turn" in result.stdout
 
 
 def test_missing_cell_fails(tmp_path):
@@ -150,7 +152,7 @@ def test_source_on_one_input_is_read(tmp_path, value_mv):
     found, offsets = passed(run(tmp_path, series(value_mv), IDEAL, models=False))
     for offset in offsets.values():
         assert offset == pytest.approx(value_mv, abs=READ_MV)
-    assert found["offset_mv"] == pytest.approx(value_mv, abs=READ_MV)
+    assert found["offset_signed_mv"] == pytest.approx(value_mv, abs=READ_MV)
 
 
 def test_just_past_the_bracket_fails(tmp_path):
@@ -169,7 +171,7 @@ def test_stuck_qb_fails_at_the_decision_time(tmp_path):
     dut = DUT.replace(" q qb ", " q qb_cell ") + "\nRstuck qb 0 1k"
     result = run(tmp_path, dut, IDEAL, models=False)
     failed(result)
-    assert "q and qb did not both turn within 4 ns at the tap at -0.6 V" in result.stdout
+    assert "q and qb did not both turn within 8 ns at the tap at -0.6 V" in result.stdout
 
 
 @pytest.mark.parametrize("condition, value_mv, elsewhere_mv", [
@@ -180,7 +182,7 @@ def test_stuck_qb_fails_at_the_decision_time(tmp_path):
 ])
 def test_largest_magnitude_is_picked_with_its_sign(tmp_path, condition, value_mv, elsewhere_mv):
     found, offsets = passed(run(tmp_path, at(condition, value_mv, elsewhere_mv), IDEAL, models=False))
-    assert found["offset_mv"] == pytest.approx(value_mv, abs=READ_MV)
+    assert found["offset_signed_mv"] == pytest.approx(value_mv, abs=READ_MV)
     assert worst(found) == key(*condition)
     for other, offset in offsets.items():
         if other != key(*condition):

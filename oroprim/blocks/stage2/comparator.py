@@ -40,16 +40,16 @@ class ComparatorParams:
     bias_w: float = 2.0           # tail finger; a unit of two fingers mirrors ibias
     bias_l: float = 0.5
     tail_units: int = 2           # units of each preamplifier tail
-    latch_w: float = 2.0          # latch input device, drawn as two fingers
-    latch_l: float = 0.5
-    cross_w: float = 1.0          # cross-coupled nmos finger, two a device
-    cross_l: float = 0.5
-    cross_p_w: float = 2.0        # cross-coupled pmos device, two fingers
-    cross_p_l: float = 0.5
-    clock_tail_w: float = 1.0     # clocked tail finger, four fingers
+    latch_w: float = 4.0          # latch input device, drawn as two fingers
+    latch_l: float = 0.15
+    cross_w: float = 2.0          # cross-coupled nmos finger, two a device
+    cross_l: float = 0.15
+    cross_p_w: float = 4.0        # cross-coupled pmos device, two fingers
+    cross_p_l: float = 0.15
+    clock_tail_w: float = 2.0     # clocked tail finger, four fingers
     clock_tail_l: float = 0.25
-    reset_w: float = 0.5          # reset pmos finger, two a device
-    reset_l: float = 0.5
+    reset_w: float = 1.0          # reset pmos finger, two a device
+    reset_l: float = 0.25
     logic_n_w: float = 0.84       # gates of the SR latch, the output and clock inverters
     logic_p_w: float = 1.26
     logic_l: float = 0.15
@@ -193,8 +193,8 @@ def floorplan(params):
     return [
         [whole("pre_a"), whole("pre_b")],
         [loads, own["bias"]],
-        [whole("latch_in"), own["clock_tail"]],
-        [own["cross_n1"], own["reset"], whole("cross_p"), own["cross_n2"]],
+        [whole("latch_in")],
+        [own["cross_n1"], own["reset"], whole("cross_p"), own["cross_n2"], own["clock_tail"]],
         [own["out_n"], own["out_p"]],
         [own["clock_n"], own["clock_p"]],
         [spacer(GAP), own["nor_q_p"], own["nor_qb_p"]],
@@ -284,7 +284,11 @@ def layout(params, name="comparator", library=None):
     missing = set(PORTS) - set(nets)
     if missing:
         raise ValueError(f"ports {sorted(missing)} reach no block")
-    order = [net for net in PORTS if net not in TRUNK] + [net for net in nets if net not in PORTS] + list(TRUNK)
+    # the preamplifier's outputs run between quiet trunks, so the latch's swinging nets
+    # couple into neither of them
+    quiet = ["ta", "pn", "tb", "pp", "ibias"]
+    order = [net for net in PORTS if net not in TRUNK and net not in quiet] + quiet \
+        + [net for net in nets if net not in PORTS and net not in quiet] + list(TRUNK)
     trunks = channel.route_lines(canvas, placed, ring.right + GAP, order, TRUNK, GAP // 2 - channel.TRACK_PITCH // 4,
                                  SLOT_PITCH, shared_risers=True)
 
