@@ -7,7 +7,7 @@ CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota lock clean
+.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator lock clean
 
 all: build
 
@@ -67,3 +67,11 @@ lock:
 
 clean:
 	rm -rf build
+
+# the comparator's preamplifier gain at tt, the hand calculation of its offset from the kit's
+# mismatch parameters, and 300 mismatch samples of the offset bench on the schematic at tt
+study-comparator: build
+	benches/study/run benches/study/comparator_gain.sp tt 27 1.8 $(CURDIR)/build/netlist/comparator.spice
+	grep -E '^tap_v' build/study/comparator_gain_tt27.log
+	$(PY) benches/study/comparator_hand.py $$(awk '$$1 == "tap_v" && $$3 == "0" {print $$6}' build/study/comparator_gain_tt27.log)
+	signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt

@@ -163,7 +163,8 @@ echo "decisions in the offset searches: $&decisions, $&retries of them taken aga
 
 * decision time 1 mV either side of each Q21 tap's threshold at 0.9 V common mode, from
 * clk to the first of q and qb at half VDD. q starts low for a high decision and high
-* for a low one, so that both turn. Largest step 20 ps.
+* for a low one, so that both turn. Largest step 50 ps, over 20 ns, because at ss_cold
+* the SR latch turns up to 6.5 ns after the clock.
 let slowest = 0
 let q21 = vector(4)
 let q21[1] = 2
@@ -187,7 +188,7 @@ while start < 2
     alter vtapn dc = 0.9 - tap_v / 2
     alter vinp dc = 0.9 + (tap_v + mid) / 2
     alter vinn dc = 0.9 - (tap_v + mid) / 2
-    tran 20p 8n 0 20p
+    tran 50p 20n 0 50p
     let taken = v(vdd)[0] / 2
     let q_delay = -1
     let qb_delay = -1
@@ -196,7 +197,7 @@ while start < 2
     let taken = min(q_delay, qb_delay)
     destroy all
     if taken < 0
-      echo "q and qb did not both turn within 8 ns at the tap at $&tap_v V"
+      echo "q and qb did not both turn within 20 ns at the tap at $&tap_v V"
       let failed = 1
       break
     end

@@ -73,7 +73,7 @@ threshold moves towards zero. The inputs, driven by the OTA or the summing netwo
 same kick, but the comparator_offset bench drives them from ideal sources and its taps through
 the ladder's tap resistance.
 
-The study benches/study/kickback.sp, run by make study-kickback at commit {H} at tt,
+The study benches/study/kickback.sp, run by make study-kickback at commit e10ae20 at tt,
 bisects the threshold of a latch of the plan's topology (low-threshold input and tap devices
 of 8/0.5 um, each pair on a clocked tail of 4/0.15 um, an inverter on each output and a NOR
 latch behind them), with the inputs ideal and each tap node behind a resistor.
@@ -108,6 +108,24 @@ common sources from swinging onto the taps, or the ladder needs taps that the ki
 move in the decision time, or both; a latch drawn as in this study does not meet the row.
 An SR latch of NAND gates on the decision nodes loads them by its own state, so the latch in
 the study drives its NOR latch through an inverter on each output.
+
+The comparator is therefore built with a static preamplifier in front of the StrongARM latch.
+The own-side pairs, with their drains crossed, sit in the preamplifier on tails that carry a
+constant current, so their common sources do not move when the latch fires. The latch
+compares the preamplifier's two outputs on a clocked tail of its own. The comparator_offset
+bench drives the taps through 5 kOhm, and every tap of the threshold ladder must present at most
+that Thevenin resistance. The cell and its figures are described in the comparator notes.
+
+Q21's outer taps
+~~~~~~~~~~~~~~~~
+
+At Q21's outer taps one own-side pair has its gates at 0.6 V, and at ss_cold its tail is
+pressed towards the triode region, so that pair carries less current than the other. The
+threshold is still where both pairs balance, but their transconductances differ, and a common
+mode of the inputs away from the taps' 0.9 V no longer cancels between them. The comparator_offset
+bench moves the input common mode by the OTA's worst static error (13.5 mV) and shows the
+shift at every tap and corner. Q21 keeps its direct inputs while that row is met at the outer
+taps at ss_cold. A capacitive divider like Q22's stays the remedy should it fail.
 
 Bit-stream comparison
 ---------------------

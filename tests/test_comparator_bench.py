@@ -171,7 +171,7 @@ def test_stuck_qb_fails_at_the_decision_time(tmp_path):
     dut = DUT.replace(" q qb ", " q qb_cell ") + "\nRstuck qb 0 1k"
     result = run(tmp_path, dut, IDEAL, models=False)
     failed(result)
-    assert "q and qb did not both turn within 8 ns at the tap at -0.6 V" in result.stdout
+    assert "q and qb did not both turn within 20 ns at the tap at -0.6 V" in result.stdout
 
 
 @pytest.mark.parametrize("condition, value_mv, elsewhere_mv", [

@@ -1,12 +1,7 @@
 """The quantizers' comparator: a static preamplifier with own-side tap pairing, a StrongARM latch and an SR latch.
 
-The preamplifier pairs each input with the ladder tap of its own side (inp with tapp on tail ta,
-inn with tapn on tail tb) and crosses the drains onto two poly resistor loads, so that it passes on
-(inp - inn) - (tapp - tapn) with both pairs balanced at the threshold. Its tails are static, so
-the common sources of the tap devices stand still when the latch fires and the ladder taps see no
-kickback from them. The StrongARM latch behind it decides on the preamplifier's outputs when clk
-rises; an inverter on each of its outputs drives an SR latch of NOR gates, which holds q for the
-rest of the period. q is high when (inp - inn) > (tapp - tapn).
+The preamplifier's tails carry a constant current, so the tap devices' common sources stand
+still when the latch fires and the ladder taps see no kickback from them.
 """
 
 import collections
