@@ -14,8 +14,8 @@ IDEAL = pathlib.Path(__file__).parent / "cases" / "comparator_bench" / "ideal_co
 DUT = "Xdut inp inn tapp tapn clk q qb ibias vdd 0 comparator"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 CONDITION = re.compile(r"^tap (\S+) V, common mode moved (\S+) V: offset (\S+) mV", re.M)
-# half the bench's 0.25 mV resolution
-READ_MV = 0.125 + 1e-6
+# half the bench's 0.5 mV resolution
+READ_MV = 0.25 + 1e-6
 FIRST = (-600.0, -13.5)
 LAST = (600.0, -13.5)
 
@@ -177,8 +177,9 @@ def test_stuck_qb_fails_at_the_decision_time(tmp_path):
 @pytest.mark.parametrize("condition, value_mv, elsewhere_mv", [
     (FIRST, 12, -5),
     (LAST, -12, 5),
-    ((200, 0), -5.5, 5),
-    ((-72.085, 13.5), 5.5, -5),
+    # two resolution steps apart, so that the two readings cannot tie
+    ((200, 0), -6.5, 5.5),
+    ((-72.085, 13.5), 6.5, -5.5),
 ])
 def test_largest_magnitude_is_picked_with_its_sign(tmp_path, condition, value_mv, elsewhere_mv):
     found, offsets = passed(run(tmp_path, at(condition, value_mv, elsewhere_mv), IDEAL, models=False))
