@@ -68,10 +68,12 @@ lock:
 clean:
 	rm -rf build
 
-# the comparator's preamplifier gain at tt, the hand calculation of its offset from the kit's
+# the comparator's preamplifier gain and its threshold against the tap resistance at tt, the hand calculation of its offset from the kit's
 # mismatch parameters, and 300 mismatch samples of the offset bench on the schematic at tt
 study-comparator: build
 	benches/study/run benches/study/comparator_gain.sp tt 27 1.8 $(CURDIR)/build/netlist/comparator.spice
+	benches/study/run benches/study/comparator_kickback.sp tt 27 1.8 $(CURDIR)/build/netlist/comparator.spice
+	grep -E '^rtap_ohm' build/study/comparator_kickback_tt27.log
 	grep -E '^tap_v' build/study/comparator_gain_tt27.log
 	$(PY) benches/study/comparator_hand.py $$(awk '$$1 == "tap_v" && $$3 == "0" {print $$6}' build/study/comparator_gain_tt27.log)
 	signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt
