@@ -107,14 +107,14 @@ nmos. Every block sits in its own ring, and the cell's p-tap ring runs over the 
 blocks at its edges, so every line starts with a block in a p-tap ring, the widest line ends
 with one, and the first and last lines hold only such blocks. The ring is contacted between the
 blocks, where no block's own contacts lie under it. Each terminal is lifted to met4 and carried
-to a met3 trunk right of the ring, where the ports are labelled. The area is 2,847 um2.
+to a met3 trunk right of the ring, where the ports are labelled. The area is 3,295 um2.
 
 The router knows nothing of symmetry, and its coupling decides the latch's systematic offset.
 With the clocked tail on the latch input pair's line, the clki track ran beside the pp track
-(2.8 fF to pp, nothing to pn) and the extracted comparator read -9.4 mV at tt with no mismatch.
-With the tail moved to the next line and the preamplifier's outputs placed between quiet
-trunks, the same run read +0.9 mV. Both runs are the study deck that the notes' bench section
-names, on the extracted cell.
+(2.8 fF to pp, nothing to pn), and a bisection at a zero tap on the extracted cell at tt, with
+no mismatch, read -9.4 mV. With the tail moved to the next line and the preamplifier's outputs
+placed between quiet trunks, the same bisection read +0.9 mV. That deck was a design-time
+scratch deck and is not kept. The committed figures are those of the comparator bench below.
 
 Benches
 -------
@@ -152,3 +152,148 @@ series sources of +6 and -6 mV on both inputs (12 mV in all, each sign), on a be
 with a source on one input and with offsets that differ by condition, and on faulty copies: a
 series source of 100 mV, one just past the bracket, a stuck q, a stuck qb and a missing cell,
 each of which must fail the run.
+
+Figures
+-------
+
+From ``signoff run signoff/stage2.toml`` at commit 4b058ae, on the cell extracted with wire
+resistance (354.7 fF and 4714 resistors of wiring), 30 mismatch samples at each corner.
+offset_mv is the largest offset magnitude over the 24 conditions of one sample, and the row
+holds its mean and 3 sigma within 30 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset_mv, mean - 3 sigma to mean + 3 sigma
+     - offset_mv, least to greatest sample
+     - sigma at one condition
+     - decision_ns, least to greatest
+     - idd_ua, mean
+   * - tt
+     - -3.76 to 19.36
+     - 2.75 to 15.25
+     - 5.95 to 6.21
+     - 1.03 to 1.19
+     - 23.2
+   * - ss_hot
+     - -4.86 to 21.11
+     - 2.50 to 17.00
+     - 6.60 to 7.22
+     - 2.31 to 4.27
+     - 23.1
+   * - ss_cold
+     - -0.71 to 22.02
+     - 6.00 to 19.25
+     - 5.76 to 6.12
+     - 2.89 to 9.23
+     - 22.1
+   * - ff_hot
+     - -3.94 to 23.96
+     - 3.25 to 21.75
+     - 6.75 to 6.94
+     - 0.79 to 0.82
+     - 26.3
+   * - ff_cold
+     - -3.11 to 21.09
+     - 3.00 to 18.25
+     - 5.86 to 6.14
+     - 0.72 to 0.75
+     - 23.5
+
+The row is met at every corner. The worst is ff_hot, 23.96 mV against 30 mV, and the plan's
+goal of 15 mV at 3 sigma is not reached at any corner, because the figure is the largest of 24
+conditions of each sample. In 149 of the 150 samples the worst condition is a Q21 outer tap
+(-0.6 V or 0.6 V), always with the input common mode moved, where the pair at 0.6 V carries
+less current and the common mode no longer cancels between the pairs. At those taps the mean
+offset moves by 2.4 to 2.6 mV at tt and by 4.2 to 5.7 mV at ss_cold for 13.5 mV of common mode.
+At ff_hot every condition carries a mean of -3.9 to -7.9 mV, against -1.8 to 3.2 mV at tt, a
+systematic offset of the extracted layout at that corner which was not traced further.
+
+The sigma at one condition is read by benches/study/comparator_spread.py from the runs' logs,
+for each of the 24 conditions, least to greatest. The supply current is the preamplifier's
+20 uA (two tails of 10 uA) and the latch's switching, with the 5 uA of ibias excluded.
+
+Offset against the hand calculation
+-----------------------------------
+
+``make study-comparator`` gives the three figures at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - one condition, sigma
+     - offset_mv, mean + 3 sigma
+   * - hand calculation from the kit's parameters
+     - 4.30 mV
+     -
+   * - 300 samples on the schematic
+     - 5.22 to 5.42 mV
+     - 17.11 mV
+   * - 30 samples on the extracted cell
+     - 5.95 to 6.21 mV
+     - 19.36 mV
+
+The hand calculation (benches/study/comparator_hand.py) takes the threshold mismatch of each
+finger from the kit's sw_mm_vth0 parameter over the square root of its area. The kit scales
+that term by its geometry factor for nfet_01v8 only (1.83 for the cross-coupled fingers of
+2/0.15 um) and adds it after the factor for nfet_01v8_lvt and pfet_01v8. The own-side pairs
+give 2.73 mV each and 3.86 mV together, because the threshold moves one for one with either
+pair's offset. The latch gives 12.6 mV at its own input, its input pair in full and the
+cross-coupled pairs at half weight (an assumption of the calculation), and 1.90 mV at the
+comparator's input through the preamplifier's gain of 6.64 at tt. Together they give 4.30 mV.
+The 300 schematic samples read 21 % to 26 % more, and the extracted cell 38 % to 44 % more. The calculation
+leaves out the loads' mismatch and the latch's dynamic weighting. The extracted cell adds the
+wiring's load on the preamplifier's outputs and on the latch. The 300 samples are
+``signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt`` at commit
+497f16f, whose cell and offset searches are those of 4b058ae, and their per-condition spread is read by comparator_spread.py.
+
+Decision time
+-------------
+
+At 1 mV either side of the thresholds found at the Q21 taps, the decision takes 1.0 to 1.2 ns
+at tt and at most 0.82 ns at ff. At ss_cold it takes 2.9 to 9.2 ns, with a mean of 5.5 ns, so
+the 5 ns of the plan is missed at ss_cold in 19 of the 30 samples. The time runs from clk
+through the clock buffer, the latch's regeneration from 1 mV times the preamplifier's gain,
+the output inverter and the SR latch, whose routes on met4 to the trunks load every one of
+these nodes with 20 to 30 fF. The delay comes out of phi2, where the integrator settles. At
+ss_cold the closed-loop time constant is about 3.5 ns (GBW of 176 MHz and a feedback factor
+of 0.26), so 4.2 ns beyond the 5 ns costs 1.2 time constants of settling, a factor of 3.3 on
+the settling error. The settling bench of the stage will show whether the window still holds.
+
+Run times
+---------
+
+One run of the bench at one sample, run alone with ngspice on the extracted cell (the run
+folders of the sign-off run at 4b058ae), took 57 s of CPU at tt, 57 s at ff_hot and 102 s at
+ss_cold. Each run makes 93 decisions in its searches, 8 decision-time transients of 20 ns and
+one supply transient of 300 ns, and loads the kit's models once (about 6 s). At ss_cold, 69 of
+the 93 decisions had not parted by 3 ns and were taken again over 8 ns. The row's 150 runs
+cost about 3 CPU hours, against 44 CPU minutes for the OTA's and CMFB's benches together, and
+the sign-off run's spec check took 2,744 s on 8 cores while a 300-sample schematic run shared
+them. A decision costs about twice what it would with the supply nets' wiring collapsed, because
+the extracted vss and vdd nets carry 4,300 of the cell's 4,714 resistors in a dense mesh.
+
+Weaknesses
+----------
+
+- The decision time at ss_cold reaches 9.2 ns at 1 mV of overdrive against the plan's 5 ns,
+  and its cost to the settling window is an estimate until the stage's settling bench runs.
+- offset_mv meets 30 mV with 6 mV to spare at ff_hot, and misses the plan's goal of 15 mV.
+  The worst conditions are Q21's outer taps with the input common mode moved, where the pair at
+  0.6 V is starved. A capacitive divider on Q21's inputs would remove that part.
+- The router's tracks set the latch's systematic offset. One placement of the clocked tail gave
+  -9.4 mV at tt, and ff_hot still shows -4 to -8 mV that tt does not. No route is mirrored.
+- The hand calculation reads 21 % to 26 % below the schematic's spread. Its half weight for the
+  cross-coupled pairs is an assumption, and it leaves out the loads and the wiring.
+- The cell takes 3,295 um2, so eight of them take about 26,000 um2 against the plan's
+  3,000 um2 for all comparators. Most of it is rings and the trunk channel.
+- The bench's cost, about 3 CPU hours a sign-off run, does not fit the 120 CPU minutes that a
+  2-core machine gives CI.
+- The taps are driven through 5 kOhm, a bound that the ladder of the stage netlist must meet,
+  and the Q22 taps use the plan's estimate of 90 fF for Cp until the stage is extracted.
+- The searches read the StrongARM's outputs o1 and o2, so the SR latch enters only the decision
+  time, which reads q and qb.
+- Every operating point of the extracted cell is found by gmin stepping, because direct Newton
+  does not converge on it. The bench sets noopiter to go there at once.

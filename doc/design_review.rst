@@ -102,7 +102,12 @@ comparator's kickback.
        with their gate load counted in settling.
      - comparator_offset with 30 samples at 5 corners. 300 samples at tt by ``signoff sim``
        before layout.
-     - open
+     - closed. The comparator's own-side pairs are 16/0.5 um (8 um2) and its latch devices
+       0.6 um2 or more, behind a preamplifier of gain 6.6 at tt. The hand calculation from the
+       kit's parameters gives 4.30 mV of sigma at one condition, and 300 schematic samples
+       at tt gave 5.22 mV to 5.42 mV. comparator_offset, the largest offset over 24 tap and
+       common-mode conditions, is met at every corner on the extracted cell (Comparator notes,
+       section Figures).
    * - 8
      - The run counts came to more than 200 CPU minutes of ngspice, about 100 minutes on
        2 cores, with 6 s of model loading in every run. The 15 minutes of the transfer bench
@@ -200,10 +205,10 @@ comparator's kickback.
        comparator_offset bench measures the offset at every Q21 and Q22 tap voltage and
        reports the worst.
      - The tap pairing of the comparator netlist. comparator_offset at every tap voltage.
-     - open. The comparator is not built yet. The rule stands in Stage design rules, section
-       Comparator, with a study on two pair_nfet cells that shows the lost decision point.
-       The pending rows are unbuilt:stage2:comparator:tap_pairing and
-       unbuilt:stage2:spec:comparator_offset:every_tap.
+     - closed. tests/test_comparator.py reads the pairing from the comparator's netlist (inp
+       and tapp on one tail, inn and tapn on the other, drains crossed) and refuses three
+       wrong wirings. comparator_offset measures every Q21 and Q22 tap at three input common
+       modes and reports the largest.
    * - 18
      - Suppose Q21 is wired to the Q22 ladder taps in both the netlist and the layout. LVS
        passes, and y22\* and dc_gain_error do not change, because only y22\* is fed back and
@@ -276,7 +281,11 @@ comparator's kickback.
        mode moved by the OTA's worst static common-mode error. If the outer taps fail, Q21
        gets a capacitive divider like Q22's.
      - comparator_offset at Q21's outer taps at ss_cold.
-     - open. The comparator is not built yet (unbuilt:stage2:comparator).
+     - closed. The tap pair's tail at a 0.6 V tap keeps about 50 mV at ss_cold and carries
+       less current than the other pair's, so an input common mode 13.5 mV off the taps
+       moves the mean threshold at the outer taps by up to 2.6 mV at tt and 5.7 mV at
+       ss_cold (30 samples on the extracted cell). comparator_offset includes those
+       conditions and is met at ss_cold, so Q21 keeps its direct inputs.
    * - 23
      - The CI budget used 6 s of model loading, but loading the tt models took 8.6 s to 9.2 s.
        Four faults change the stage generators and each needs its own extraction, where two
@@ -382,8 +391,11 @@ comparator's kickback.
        the decision time, or both.
      - The study benches/study/kickback.sp (``make study-kickback``), and comparator_offset,
        whose bench drives the taps through the ladder's tap resistance.
-     - open. Found by the study at commit e10ae20; the rule stands in Stage design rules,
-       section Comparator.
+     - closed. The comparator puts its own-side pairs in a static preamplifier, whose
+       common sources stand still, and the latch behind it. With the taps behind 1 ohm,
+       5 kOhm and 20 kOhm its threshold at every Q21 tap moved by less than 0.1 mV at tt
+       (``make study-comparator``, schematic), and comparator_offset drives the taps through
+       5 kOhm, the largest Thevenin resistance that the ladder may present.
 
 The plan's reviewers also found several figures sound, by hand work and short runs. The supply
 current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at

@@ -65,3 +65,17 @@ def test_a_run_short_of_conditions_fails(tmp_path):
 def test_an_empty_folder_fails(tmp_path):
     result, found = figures(tmp_path)
     assert result.returncode != 0 and "no runs" in result.stderr
+
+
+def test_a_corner_takes_only_its_own_runs(tmp_path):
+    folder = runs(tmp_path, [(1, 2), (3, 4), (5, 8)])
+    (folder / "tt_sample_2").rename(folder / "ss_cold_sample_1")
+    (folder / "tt_sample_3").rename(folder / "ss_cold_sample_2")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder), "ss_cold"], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0 and "samples = 2" in result.stdout and "worst_mean_mv = 6.00" in result.stdout
+
+
+def test_one_sample_has_no_spread(tmp_path):
+    folder = runs(tmp_path, [(1, 2)])
+    result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0 and "needs two or more" in result.stderr

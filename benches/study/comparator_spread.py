@@ -1,7 +1,8 @@
 """Mean and sigma of the comparator's offset at each tap and common-mode condition, over the
 mismatch samples of one signoff run of the comparator bench, read from the runs' logs.
 
-usage: comparator_spread.py FOLDER, the bench's folder of runs (one sub-folder a sample)
+usage: comparator_spread.py FOLDER [CORNER], the bench's folder of runs (one sub-folder a
+sample, named CORNER_sample_N)
 """
 
 import math
@@ -13,9 +14,10 @@ CONDITION = re.compile(r"^tap (\S+) V, common mode moved (\S+) V: offset (\S+) m
 FIGURE = re.compile(r"^offset_mv = (\S+)", re.M)
 
 
-def read(folder):
+def read(folder, corner=None):
     offsets, worst = {}, []
-    runs = sorted(path for path in pathlib.Path(folder).iterdir() if path.is_dir())
+    runs = sorted(path for path in pathlib.Path(folder).iterdir()
+                  if path.is_dir() and (corner is None or path.name.startswith(f"{corner}_sample_")))
     if not runs:
         sys.exit(f"{folder}: no runs")
     for run in runs:
@@ -38,7 +40,9 @@ def spread(values):
 
 
 def main():
-    offsets, worst = read(sys.argv[1])
+    offsets, worst = read(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else None)
+    if len(worst) < 2:
+        sys.exit(f"{len(worst)} sample: a spread needs two or more")
     print(f"samples = {len(worst)}")
     for (tap, shift), values in sorted(offsets.items()):
         mean, sigma = spread(values)
