@@ -273,7 +273,7 @@ the 93 decisions had not parted by 3 ns and were taken again over 8 ns. The row'
 cost about 3 CPU hours, against 44 CPU minutes for the OTA's and CMFB's benches together, and
 the sign-off run's spec check took 2,744 s on 8 cores while a 300-sample schematic run shared
 them. A decision costs about twice what it would with the supply nets' wiring collapsed, because
-the extracted vss and vdd nets carry 4,300 of the cell's 4,714 resistors in a dense mesh.
+the extracted vss and vdd nets carry 4,234 of the cell's 4,714 resistors in a dense mesh.
 
 Weaknesses
 ----------
