@@ -265,6 +265,27 @@ the settling error. The settling bench of the stage will show whether the window
 Run times
 ---------
 
+.. list-table::
+   :header-rows: 1
+
+   * - part of one run
+     - transients
+     - largest time step
+     - CPU at tt, ss_cold
+   * - offset searches
+     - 93 of 3 ns, and of 8 ns where the outputs have not parted
+     - 50 ps
+     - about 50 s, 90 s
+   * - decision time
+     - 8 of 20 ns
+     - 50 ps
+     - a few s
+   * - supply current
+     - 1 of 300 ns
+     - 1 ns
+     - about 2 s
+
+
 One run of the bench at one sample, run alone with ngspice on the extracted cell (the run
 folders of the sign-off run at 4b058ae), took 57 s of CPU at tt, 57 s at ff_hot and 102 s at
 ss_cold. Each run makes 93 decisions in its searches, 8 decision-time transients of 20 ns and

@@ -2,7 +2,10 @@
 
 import dataclasses
 
-from . import GRID_NM, Box, route, rule, via_point
+import klayout.db as db
+
+from ..tech import sky130 as tech
+from . import GRID_NM, Box, Canvas, route, rule, via_point
 
 PAD = 500           # met3 and met4 pad of a via3, nm
 TRACK_PITCH = 700   # met4 tracks of one line: a pad and a wire beside it keep m4.2
@@ -71,6 +74,16 @@ def place(canvas, lines, gap, origin=(0, 0)):
         placed.append((terminals, band))
         y += height + gap
     return placed
+
+
+def guarded(lines, gap):
+    """Every block of the lines that sits in a ring, as placed: (name, the ring's tap, its box in um)."""
+    canvas = Canvas(db.Layout(), "guarded")
+    canvas.layout.dbu = tech.DBU
+    place(canvas, lines, gap)
+    return [(block.name, block.tap, [value / 1000 for value in (block.placed.left, block.placed.bottom, block.placed.right,
+                                                                  block.placed.top)])
+            for line in lines for block in line if block.tap]
 
 
 def trunk_places(channel_x, nets, widths):

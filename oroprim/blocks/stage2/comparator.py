@@ -10,8 +10,8 @@ import dataclasses
 import hdl21 as h
 import klayout.db as db
 
-from ...devices.taps import RING_WIDTH, ring_sides
-from ...draw import GRID_NM, Box, Canvas, channel, cut_row, nm, rule, via_point
+from ...devices.taps import RING_WIDTH, draw_tap_ring
+from ...draw import Box, Canvas, channel, nm, via_point
 from ...primitives import pair, res_array
 from ...tech import sky130 as tech
 from . import ota
@@ -197,51 +197,6 @@ def floorplan(params):
     ]
 
 
-def draw_cell_ring(canvas, inner, blocks):
-    """A p-tap ring around inner that runs over the rings of the blocks at its edges.
-
-    Where a block's ring lies under it, the block's own contacts serve, so the cell's ring is
-    contacted only between the blocks.
-    """
-    width = nm(RING_WIDTH)
-    margin = rule("nsd.5a")
-    for side in ring_sides(inner.grow(-margin), width + 2 * margin):
-        canvas.rect("psdm", side)
-    cut, clear = rule("licon.1"), rule("licon.7")
-    keep = rule("licon.7") + rule("licon.2")
-    for k, side in enumerate(ring_sides(inner, width)):
-        for layer in ("tap", "li", "met1"):
-            canvas.rect(layer, side)
-        along = "x" if k < 2 else "y"
-        low, high = (side.left, side.right) if along == "x" else (side.bottom, side.top)
-        low, high = low + width + clear, high - width - clear
-        taken = []
-        for block in blocks:
-            if block.left < side.right and side.left < block.right and block.bottom < side.top and side.bottom < block.top:
-                taken.append((block.left, block.right) if along == "x" else (block.bottom, block.top))
-        for start, end in free_spans(low, high, sorted(taken), keep):
-            if end - start < cut:
-                continue
-            if along == "x":
-                row = Box(start, side.center_y - cut // 2, end, side.center_y - cut // 2 + cut)
-            else:
-                row = Box(side.center_x - cut // 2, start, side.center_x - cut // 2 + cut, end)
-            cut_row(canvas, "licon", row, cut, rule("licon.2"), along)
-            cut_row(canvas, "mcon", row, rule("ct.1"), rule("ct.2"), along)
-
-
-def free_spans(low, high, taken, keep):
-    """The parts of low to high that lie at least keep from every taken span, snapped inward to the grid."""
-    spans, start = [], low
-    for begin, end in taken:
-        if begin - keep > start:
-            spans.append((start, begin - keep))
-        start = max(start, end + keep)
-    if high > start:
-        spans.append((start, high))
-    return [(-(-a // GRID_NM) * GRID_NM, b // GRID_NM * GRID_NM) for a, b in spans]
-
-
 def check_edges(lines):
     """Refuses a plan whose blocks at the cell's edges are not all in p-tap rings, or would come too close to them."""
     left = min(block.placed.left for line in lines for block in line)
@@ -268,9 +223,10 @@ def layout(params, name="comparator", library=None):
     lines = floorplan(params)
     placed = channel.place(canvas, lines, GAP)
     check_edges(lines)
+    # the cell's ring runs over the rings of the blocks at its edges, whose contacts serve it there
     ring = canvas.extent
     inner = ring.grow(-nm(RING_WIDTH))
-    draw_cell_ring(canvas, inner, [block.placed for line in lines for block in line if block.tap == "p"])
+    draw_tap_ring(canvas, "p", inner, covered=[block.placed for line in lines for block in line if block.tap == "p"])
 
     # a net inside one block only, such as a stack's middle, needs no route
     count = collections.Counter(one.net for terminals, _ in placed for one in terminals)
@@ -299,10 +255,4 @@ def layout(params, name="comparator", library=None):
 
 def guarded_groups(params):
     """The input and tap pairs as the ring list names them: (name, the ring's tap, its box in um)."""
-    canvas = Canvas(db.Layout(), "comparator")
-    canvas.layout.dbu = tech.DBU
-    lines = floorplan(params)
-    channel.place(canvas, lines, GAP)
-    return [(block.name, block.tap, [value / 1000 for value in (block.placed.left, block.placed.bottom, block.placed.right,
-                                                                  block.placed.top)])
-            for line in lines for block in line if block.name in ("pre_a", "pre_b")]
+    return [group for group in channel.guarded(floorplan(params), GAP) if group[0] in ("pre_a", "pre_b")]

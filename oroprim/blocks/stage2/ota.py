@@ -280,10 +280,4 @@ def layout(params, name="ota", library=None):
 
 def guarded_groups(params):
     """Every device row of the OTA as the ring list names it: (name, the ring's tap, its box in um)."""
-    canvas = Canvas(db.Layout(), "ota")
-    canvas.layout.dbu = tech.DBU
-    lines = floorplan(params)
-    channel.place(canvas, lines, GAP)
-    return [(block.name, block.tap, [value / 1000 for value in (block.placed.left, block.placed.bottom, block.placed.right,
-                                                                  block.placed.top)])
-            for line in lines for block in line if block.tap]
+    return channel.guarded(floorplan(params), GAP)
