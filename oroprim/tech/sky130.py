@@ -196,6 +196,8 @@ RULES = {
     # wide metal
     "m1.3ab": 0.28,             # spacing of met1 wider than 3 um
     "m2.3ab": 0.28,             # spacing of met2 wider than 3 um
+    "m3.3cd": 0.4,              # spacing of met3 wider than 3 um
+    "m4.5ab": 0.4,              # spacing of met4 wider than 3 um
 }
 
 # smallest drawn channel of each device the library draws, from the kit's model bins
