@@ -4,10 +4,10 @@ import sys
 
 import klayout.db as db
 
-from .blocks.stage2 import caps, cmfb, comparator, ladder, ota
+from .blocks.stage2 import caps, cmfb, comparator, ladder, ota, stage2
 from .draw import write_gds
 from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
-from .primitives.netlist import spice
+from .primitives.netlist import merge_parallel, spice
 from .tech import sky130 as tech
 
 CELLS = {
@@ -48,6 +48,20 @@ CELLS = {
     "ladder": (ladder, ladder.LadderParams()),
 }
 
+# cells with a schematic and no layout yet. Their parallel fingers are joined and their shorted
+# dummies left out, as LVS does, so that ngspice loads the whole stage in seconds: it expands
+# the kit's models once for every device, at a cost that grows faster than the device count.
+SCHEMATICS = {
+    "stage2": (stage2, stage2.Stage2Params()),
+}
+
+
+def build_schematic(name, folder):
+    generator, params = SCHEMATICS[name]
+    netlist = pathlib.Path(folder, "netlist", f"{name}.spice")
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(merge_parallel(spice(generator.netlist(params, name)), drop_shorted=True))
+
 
 def build(name, folder):
     """Writes one reference cell's GDS and SPICE netlist. Nothing is written if either generator fails."""
@@ -71,10 +85,13 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default="build")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    for name in args.cells or CELLS:
-        if name not in CELLS:
-            sys.exit(f"no reference cell {name!r}; the cells are {', '.join(CELLS)}")
-        build(name, args.folder)
+    for name in args.cells or list(CELLS) + list(SCHEMATICS):
+        if name in SCHEMATICS:
+            build_schematic(name, args.folder)
+        elif name in CELLS:
+            build(name, args.folder)
+        else:
+            sys.exit(f"no reference cell {name!r}; the cells are {', '.join(list(CELLS) + list(SCHEMATICS))}")
         print(f"built {name}")
 
 

@@ -1,5 +1,6 @@
 import decimal
 import io
+import re
 
 import hdl21 as h
 import sky130_hdl21 as sky130
@@ -83,3 +84,69 @@ PNP = h.ExternalModule(
 
 def pnp_device():
     return PNP()
+
+
+PARAM = re.compile(r"(\w+)=('[^']*'|[^\s']+)")
+MOS_PREFIX = "sky130_fd_pr__"
+MOS_KINDS = tuple(MOS_PREFIX + name for name in DEVICES)
+
+
+def merge_parallel(text, drop_shorted=False):
+    """Joins the kit MOS fingers of each subcircuit that share all four nets into one device.
+
+    Drain and source may be swapped between fingers. The joined device carries m and mult at
+    the finger count: m multiplies it, and the kit scales its mismatch with 1/sqrt(mult), so it
+    keeps the fingers' spread. Fingers of other sizes or nets stay apart. With drop_shorted,
+    fingers whose drain and source are one net (the dummies) are left out, as LVS drops them.
+    """
+    lines = text.splitlines()
+    records = []
+    for line in lines:
+        if line.startswith("+") and records:
+            records[-1].append(line[1:].strip())
+        else:
+            records.append([line])
+    out = []
+    merged = {}
+    for record in records:
+        head = record[0].split()
+        if head and head[0].upper() in (".SUBCKT", ".ENDS"):
+            merged = {}
+        joined = " ".join(record)
+        words = joined.split()
+        kind = next((word for word in words if word in MOS_KINDS), None)
+        if kind is None:
+            out.append(record)
+            continue
+        place = words.index(kind)
+        if place != 5 or not words[0].lower().startswith("x"):
+            raise ValueError(f"kit device {words[0]} does not read as name, d, g, s, b and model: {' '.join(words)}")
+        d, g, s, b = words[1:5]
+        tail = joined.split(kind, 1)[1]
+        params = dict(PARAM.findall(tail))
+        if PARAM.sub("", tail).strip():
+            raise ValueError(f"kit device {words[0]}: parameters that do not read as name=value: {tail.strip()}")
+        if params.get("m") != "'1'" or params.get("mult") != "'1'" or params.get("nf") != "'1'":
+            raise ValueError(f"kit device {words[0]} already has m, mult or nf other than 1")
+        if drop_shorted and d == s:
+            continue
+        key = (kind, tuple(sorted((d, s))), g, b, params["w"], params["l"])
+        if key in merged:
+            merged[key][1] += 1
+            continue
+        entry = [record, 1, params]
+        merged[key] = entry
+        out.append(entry)
+    text_out = []
+    for item in out:
+        if isinstance(item, list) and len(item) == 3 and isinstance(item[1], int):
+            record, count, params = item
+            params = dict(params, m=f"'{count}'", mult=f"'{count}'")
+            text_out.append(record[0])
+            text_out.append("+ " + record[1])
+            text_out.append("+ " + record[2])
+            text_out.append("+ " + " ".join(f"{key}={value}" for key, value in params.items()) + " ")
+        else:
+            text_out.append(item[0])
+            text_out += ["+ " + part for part in item[1:]]
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(text_out)) + "\n"
