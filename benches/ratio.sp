@@ -1,0 +1,73 @@
+Cs/Ci of the stage from sampler B's phi1 steps at two DC inputs
+
+* sampler B holds vin1 at 97.5 ns and dumps it into ci from 100 to 147.5 ns, then holds vin2
+* at 197.5 ns and dumps it from 200 to 247.5 ns. Sampler A and the DAC move the integrator only
+* in phi2, so each phi1 step is sampler B's alone. The run starts in phi1, where the latches
+* are in reset.
+.param vin1=0.12 vin2=-0.12
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+Vcmi vcmi 0 0.25
+Vrefp vrefp 0 1.2
+Vrefn vrefn 0 0.6
+Vbias bias 0 {vdd}
+Ibias bias ibias 10u
+
+* trim code 4
+Vtr0 tr0 0 0
+Vtr1 tr1 0 0
+Vtr2 tr2 0 {vdd}
+
+* 10 MHz channel clocks, 2.5 ns apart at half swing
+Vphi1 phi1 0 pulse({vdd} 0 47.5n 0.2n 0.2n 52.3n 100n)
+Vphi2 phi2 0 pulse(0 {vdd} 50n 0.2n 0.2n 47.3n 100n)
+
+* the input moves in the non-overlap after sampler A has taken vin1 at the end of phi1
+Vinp vinp 0 pwl(0 {0.9 + vin1 / 2} 149n {0.9 + vin1 / 2} 149.5n {0.9 + vin2 / 2})
+Vinn vinn 0 pwl(0 {0.9 - vin1 / 2} 149n {0.9 - vin1 / 2} 149.5n {0.9 - vin2 / 2})
+
+Xdut vinp vinn vrefp vrefn vcm vcmi ibias phi1 phi2 tr0 tr1 tr2
++ y21_0 y21_1 y21_2 y21_3 y22_0 y22_1 y22_2 y22_3 vdd 0 stage2
+
+* the start: integrator at zero, common modes at their pins, y21 and y22* latched at zero.
+* Without these the operating point leaves the capacitor-only nodes and the latches undecided.
+.ic v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.vgp)=0.25 v(xdut.vgn)=0.25 v(xdut.cmc)=0.9
++ v(xdut.sp)=0.9 v(xdut.sn)=0.9
++ v(y21_0)={vdd} v(y21_1)={vdd} v(y21_2)=0 v(y21_3)=0 v(xdut.y21b_0)=0 v(xdut.y21b_1)=0
++ v(xdut.y21b_2)={vdd} v(xdut.y21b_3)={vdd}
++ v(y22_0)={vdd} v(y22_1)={vdd} v(y22_2)=0 v(y22_3)=0 v(xdut.y22b_0)=0 v(xdut.y22b_1)=0
++ v(xdut.y22b_2)={vdd} v(xdut.y22b_3)={vdd}
+
+.control
+* 0.5 ns largest step
+tran 0.1n 249n 0 0.5n
+let vod = v(xdut.outp) - v(xdut.outn)
+let vgd = v(xdut.vgp) - v(xdut.vgn)
+let vid = v(vinp) - v(vinn)
+meas tran out0 find vod at=99.5n
+meas tran out1 find vod at=147n
+meas tran out2 find vod at=199.5n
+meas tran out3 find vod at=247n
+meas tran vg0 find vgd at=99.5n
+meas tran vg1 find vgd at=147n
+meas tran vg2 find vgd at=199.5n
+meas tran vg3 find vgd at=247n
+meas tran in1 find vid at=97n
+meas tran in2 find vid at=197n
+
+* each step runs from the non-overlap before the dump to the end of the dump, before the top
+* switch opens and injects its charge. The step less the virtual ground's own move, against the
+* sampled input plus the virtual ground at the end of the dump, is Cs/Ci; offsets and the
+* injection at sampling cancel in the difference of the two steps.
+let step1 = out1 - out0 - (vg1 - vg0)
+let step2 = out3 - out2 - (vg3 - vg2)
+let cs_ci = (step1 - step2) / (in1 + vg1 - in2 - vg3)
+let cs_ci_plain = (out1 - out0 - out3 + out2) / (in1 - in2)
+let cs_ci_error_pct = 100 * (cs_ci / (32 / 24) - 1)
+let cs_ci_plain_error_pct = 100 * (cs_ci_plain / (32 / 24) - 1)
+let step1_mv = 1000 * step1
+let step2_mv = 1000 * step2
+print cs_ci cs_ci_error_pct cs_ci_plain_error_pct step1_mv step2_mv
+.endc
+.end

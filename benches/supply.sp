@@ -1,0 +1,55 @@
+Supply current of the stage over 16 channel periods, with its bit streams for the model
+
+* a sine of 0.8 of full scale (0.24 V differential at k = 2), one cycle in the 16 periods,
+* from the model's start state: the integrator at zero and the latches at zero
+.param amp=0.24 fsig=625k
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.9
+Vcmi vcmi 0 0.25
+Vrefp vrefp 0 1.2
+Vrefn vrefn 0 0.6
+Vbias bias 0 {vdd}
+Ibias bias ibias 10u
+
+* trim code 4
+Vtr0 tr0 0 0
+Vtr1 tr1 0 0
+Vtr2 tr2 0 {vdd}
+
+* 10 MHz channel clocks, 2.5 ns apart at half swing, phi1 first
+Vphi1 phi1 0 pulse({vdd} 0 47.5n 0.2n 0.2n 52.3n 100n)
+Vphi2 phi2 0 pulse(0 {vdd} 50n 0.2n 0.2n 47.3n 100n)
+
+Vinp vinp vcm sin(0 {amp / 2} {fsig})
+Vinn vinn vcm sin(0 {-amp / 2} {fsig})
+
+Xdut vinp vinn vrefp vrefn vcm vcmi ibias phi1 phi2 tr0 tr1 tr2
++ y21_0 y21_1 y21_2 y21_3 y22_0 y22_1 y22_2 y22_3 vdd 0 stage2
+
+* the capacitor-only nodes and the latches need a start, as in the ratio bench
+.ic v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.vgp)=0.25 v(xdut.vgn)=0.25 v(xdut.cmc)=0.9
++ v(xdut.sp)=0.9 v(xdut.sn)=0.9
++ v(y21_0)={vdd} v(y21_1)={vdd} v(y21_2)=0 v(y21_3)=0 v(xdut.y21b_0)=0 v(xdut.y21b_1)=0
++ v(xdut.y21b_2)={vdd} v(xdut.y21b_3)={vdd}
++ v(y22_0)={vdd} v(y22_1)={vdd} v(y22_2)=0 v(y22_3)=0 v(xdut.y22b_0)=0 v(xdut.y22b_1)=0
++ v(xdut.y22b_2)={vdd} v(xdut.y22b_3)={vdd}
+
+.control
+* 0.5 ns largest step
+tran 2.5n 1600n 0 0.5n
+meas tran idd avg i(Vdd) from=0 to=1600n
+let idd_ma = -1000 * idd
+print idd_ma
+
+* the inputs, the integrator output, the Q22 inputs and the outputs every 2.5 ns (the step
+* that linearize takes from tran), for the comparison with the model
+let vid = v(vinp) - v(vinn)
+let vod = v(xdut.outp) - v(xdut.outn)
+let vsd = v(xdut.sp) - v(xdut.sn)
+linearize vid vod vsd y21_0 y21_1 y21_2 y21_3 y22_0 y22_1 y22_2 y22_3
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat vid vod vsd y21_0 y21_1 y21_2 y21_3 y22_0 y22_1 y22_2 y22_3
+.endc
+.end
