@@ -37,9 +37,9 @@ save q qb clk vdd vdd#branch xdut.o1 xdut.o2
 
 * taps in volts, sorted. Q21's at -0.6, -0.2, 0.2 and 0.6 V. Q22's at 0.5 and 1.5 LSB
 * either side of zero, the LSB at Q22's input being 0.4 V x Ca / (Ca + Cb + Cp) with Ca
-* of 6 and Cb of 8 units of 34 fF and the plan's estimate of 90 fF for Cp, which is
-* 0.4 x 204 / 566 = 144.17 mV
-let lsb = 0.4 * 6 * 34 / (6 * 34 + 8 * 34 + 90)
+* of 6 and Cb of 8 units of 34 fF and the 193 fF of Cp that the stage's supply bench
+* reads at tt on the schematic, which is 0.4 x 204 / 669 = 121.97 mV
+let lsb = 0.4 * 6 * 34 / (6 * 34 + 8 * 34 + 193)
 let taps = vector(8)
 let taps[0] = -0.6
 let taps[1] = -1.5 * lsb
@@ -51,16 +51,16 @@ let taps[6] = 1.5 * lsb
 let taps[7] = 0.6
 * input common mode moved by the OTA's worst static common-mode error, from cm_settle
 * at ff_hot, with the taps kept at 0.9 V
-let shifts = vector(3)
-let shifts[1] = 0.0135
-let shifts[2] = -0.0135
+let shifts = vector(2)
+let shifts[0] = 0.0135
+let shifts[1] = -0.0135
 
-* Conditions numbered 3 x tap + shift, in an order that keeps each offset near the one
+* Conditions numbered 2 x tap + shift, in an order that keeps each offset near the one
 * before. The common-mode shift moves the offset most at the outer taps, by some 4 mV
 * at tt and 9 mV at ss_cold, down at -0.6 V with -13.5 mV and at 0.6 V with +13.5 mV
 * and up with the opposite signs, so those pairs come first and last.
-compose order values 2 22 21 19 18 20 17 15 16 13 12 14 11 9 10 7 6 8 5 3 4 0 1 23
-let offsets = vector(24)
+compose order values 1 14 12 13 11 10 8 9 7 6 4 5 3 2 0 15
+let offsets = vector(16)
 
 * The offset is vinp - vinn less the tap at which the latch turns high, so that a
 * source of +v in series with inp, its positive end towards Vinp, reads +v. Bisection
@@ -97,10 +97,10 @@ let shown = 0
 let worst = 0
 let worst_tap = 0
 let worst_cm = 0
-while step < 24
+while step < 16
   let condition = order[step]
-  let tap_v = taps[floor(condition / 3)]
-  let shift_v = shifts[condition - 3 * floor(condition / 3)]
+  let tap_v = taps[floor(condition / 2)]
+  let shift_v = shifts[condition - 2 * floor(condition / 2)]
   alter vtapp dc = 0.9 + tap_v / 2
   alter vtapn dc = 0.9 - tap_v / 2
   let lo = centre - half
@@ -161,7 +161,7 @@ if failed > 0
 end
 echo "decisions in the offset searches: $&decisions, $&retries of them taken again over 8 ns"
 
-* decision time 1 mV either side of each Q21 tap's threshold at 0.9 V common mode, from
+* decision time 1 mV either side of each Q21 tap's threshold with the common mode 13.5 mV up, from
 * clk to the first of q and qb at half VDD. q starts low for a high decision and high
 * for a low one, so that both turn. Largest step 50 ps, over 20 ns, because at ss_cold
 * the SR latch turns up to 6.5 ns after the clock.
@@ -183,11 +183,11 @@ while start < 2
   let quarter = 0
   while quarter < 4
     let tap_v = taps[q21[quarter]]
-    let mid = offsets[3 * q21[quarter]] + 0.001 - 0.002 * start
+    let mid = offsets[2 * q21[quarter]] + 0.001 - 0.002 * start
     alter vtapp dc = 0.9 + tap_v / 2
     alter vtapn dc = 0.9 - tap_v / 2
-    alter vinp dc = 0.9 + (tap_v + mid) / 2
-    alter vinn dc = 0.9 - (tap_v + mid) / 2
+    alter vinp dc = 0.9 + shifts[0] + (tap_v + mid) / 2
+    alter vinn dc = 0.9 + shifts[0] - (tap_v + mid) / 2
     tran 50p 20n 0 50p
     let taken = v(vdd)[0] / 2
     let q_delay = -1

@@ -70,7 +70,7 @@ def passed(result):
     assert sorted(found) == ["decision_ns", "idd_ua", "offset_mv", "offset_signed_mv", "worst_cm_mv", "worst_tap_mv"]
     assert found["offset_mv"] == abs(found["offset_signed_mv"])
     offsets = conditions(result)
-    assert len(offsets) == 24
+    assert len(offsets) == 16
     return found, offsets
 
 
@@ -105,8 +105,8 @@ def test_worst_of_the_conditions_is_printed(baseline):
     assert abs(found["offset_signed_mv"]) == max(abs(offset) for offset in offsets.values())
     assert offsets[worst(found)] == pytest.approx(found["offset_signed_mv"], abs=1e-6)
     taps = sorted({tap for tap, _ in offsets})
-    assert taps == pytest.approx([-600, -216.254, -200, -72.085, 72.085, 200, 216.254, 600], abs=1e-3)
-    assert sorted({shift for _, shift in offsets}) == [-13.5, 0, 13.5]
+    assert taps == pytest.approx([-600, -200, -182.960, -60.986, 60.986, 182.960, 200, 600], abs=1e-3)
+    assert sorted({shift for _, shift in offsets}) == [-13.5, 13.5]
     assert found["decision_ns"] > 0
     assert found["idd_ua"] > 0
 
@@ -162,9 +162,9 @@ def test_just_past_the_bracket_fails(tmp_path):
 
 
 def test_later_condition_never_crossing_fails(tmp_path):
-    result = run(tmp_path, at((200, 0), 100, 0), IDEAL, models=False)
+    result = run(tmp_path, at((200, 13.5), 100, 0), IDEAL, models=False)
     failed(result)
-    assert "no crossing within 64 mV of the tap at 0.2 V with the input common mode moved by 0 V" in result.stdout
+    assert "no crossing within 64 mV of the tap at 0.2 V with the input common mode moved by 0.0135 V" in result.stdout
 
 
 def test_stuck_qb_fails_at_the_decision_time(tmp_path):
@@ -178,8 +178,8 @@ def test_stuck_qb_fails_at_the_decision_time(tmp_path):
     (FIRST, 12, -5),
     (LAST, -12, 5),
     # two resolution steps apart, so that the two readings cannot tie
-    ((200, 0), -6.5, 5.5),
-    ((-72.085, 13.5), 6.5, -5.5),
+    ((200, -13.5), -6.5, 5.5),
+    ((-60.986, 13.5), 6.5, -5.5),
 ])
 def test_largest_magnitude_is_picked_with_its_sign(tmp_path, condition, value_mv, elsewhere_mv):
     found, offsets = passed(run(tmp_path, at(condition, value_mv, elsewhere_mv), IDEAL, models=False))

@@ -31,19 +31,23 @@ AT_150 = {
     "t22mm": (0.8022364217, 8, -10.2364217),
 }
 
+# the parameters that the hand values below were worked for: the first Cp estimate of 90 fF
+# on a string of 25 segments
+REFERENCE = dict(cp_ff=90.0, q22_segments=25, q22_l=2.15)
+
 
 def replaced(**changes):
-    return dataclasses.replace(ladder.LadderParams(), **changes)
+    return dataclasses.replace(ladder.LadderParams(**REFERENCE), **changes)
 
 
 def test_ports_follow_the_contract():
     assert ladder.PORTS == CONTRACT
-    text = spice(ladder.netlist(ladder.LadderParams()))
+    text = spice(ladder.netlist(ladder.LadderParams(**REFERENCE)))
     assert subckt_ports(text, "ladder") == CONTRACT
 
 
 def test_strings_run_from_vrefn_with_the_taps_on_their_boundaries():
-    module = ladder.netlist(ladder.LadderParams())
+    module = ladder.netlist(ladder.LadderParams(**REFERENCE))
     conns = {name: {port: str(net.name) for port, net in instance.conns.items()} for name, instance in module.instances.items()}
     assert conns["xq21"] == {"a": "vrefn", "t2": "t21m", "t4": "t21p", "b": "vrefp", "sub": "sub"}
     assert conns["xq22"] == {"a": "vrefn", "t8": "t22mm", "t11": "t22m", "t14": "t22p", "t17": "t22pp", "b": "vrefp", "sub": "sub"}
@@ -51,7 +55,7 @@ def test_strings_run_from_vrefn_with_the_taps_on_their_boundaries():
 
 @pytest.mark.parametrize("cp_ff, expected", [(90.0, AT_90), (150.0, AT_150)])
 def test_tap_arithmetic_matches_the_hand_values(cp_ff, expected):
-    found = {tap.port: tap for tap in ladder.taps(ladder.LadderParams(), cp_ff)}
+    found = {tap.port: tap for tap in ladder.taps(ladder.LadderParams(**REFERENCE), cp_ff)}
     assert set(found) == set(expected)
     for port, (ideal, index, error_mv) in expected.items():
         assert found[port].ideal == pytest.approx(ideal, abs=1e-9)
@@ -60,15 +64,15 @@ def test_tap_arithmetic_matches_the_hand_values(cp_ff, expected):
 
 
 def test_lsb_at_q22_is_the_contract_figure():
-    assert 1000 * ladder.LadderParams().lsb22() == pytest.approx(144.17, abs=0.005)
+    assert 1000 * ladder.LadderParams(**REFERENCE).lsb22() == pytest.approx(144.17, abs=0.005)
 
 
 def test_thevenin_and_current_by_hand():
     # a segment of 5.73 by 2.15 um: 2000 x 2.0908 / 5.674 + 2 x 188.2 / 7.084 = 790.11 ohm
-    found = {tap.port: tap.thevenin for tap in ladder.taps(ladder.LadderParams())}
+    found = {tap.port: tap.thevenin for tap in ladder.taps(ladder.LadderParams(**REFERENCE))}
     assert found["t22p"] == pytest.approx(790.11 * 14 * 11 / 25, rel=1e-5)
     assert found["t21m"] == pytest.approx(3627.61 * 2 * 4 / 6, rel=1e-5)
-    assert ladder.LadderParams().current() == pytest.approx(0.6 / (6 * 3627.61) + 0.6 / (25 * 790.11), rel=1e-5)
+    assert ladder.LadderParams(**REFERENCE).current() == pytest.approx(0.6 / (6 * 3627.61) + 0.6 / (25 * 790.11), rel=1e-5)
 
 
 @pytest.mark.parametrize("cp_ff", [85.47, 95.96])
@@ -129,7 +133,7 @@ def test_garbled_parameters_are_refused(changes, message):
 @pytest.mark.parametrize("cp_ff", [-1.0, "150", True])
 def test_tap_function_refuses_a_garbled_cp(cp_ff):
     with pytest.raises(ValueError, match="a capacitance of at least 0"):
-        ladder.taps(ladder.LadderParams(), cp_ff)
+        ladder.taps(ladder.LadderParams(**REFERENCE), cp_ff)
 
 
 def test_layout_labels_every_port_on_metal(tmp_path):
@@ -155,3 +159,10 @@ def test_reference_buses_are_wide():
         pad = next(pin.box for pin in canvas.pins if pin.name == port)
         bus = metal.interacting(db.Region(pad.to_db())).bbox()
         assert bus.height() >= ladder.BUS and bus.width() > canvas.extent.width * 0.9
+
+
+def test_default_taps_at_the_schematic_cp():
+    found = {tap.port: tap for tap in ladder.taps(ladder.LadderParams())}
+    assert ladder.LadderParams().cp_ff == 193.0
+    assert [found[port].index for port in ("t22mm", "t22m", "t22p", "t22pp")] == [17, 22, 27, 32]
+    assert max(abs(found[port].error) for port in found) == pytest.approx(0.357e-3, abs=1e-6)

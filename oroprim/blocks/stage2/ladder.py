@@ -49,7 +49,7 @@ class Tap:
 
 @dataclasses.dataclass(frozen=True)
 class LadderParams:
-    cp_ff: float = 90.0         # comparator and wiring load of one summing node
+    cp_ff: float = 193.0        # comparator and wiring load of one summing node, from the supply bench at tt
     unit_ff: float = 34.0       # summing capacitor unit
     ca: int = 6                 # units
     cb: int = 8
@@ -60,8 +60,8 @@ class LadderParams:
     q21_l: float = 10.2
     q21_segments: int = 6
     q22_w: float = 5.73
-    q22_l: float = 2.15
-    q22_segments: int = 25
+    q22_l: float = 1.0
+    q22_segments: int = 49
     dummies: int = 1
 
     def __post_init__(self):
