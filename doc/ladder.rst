@@ -4,19 +4,74 @@ Threshold ladder
 The ladder gives the quantizers' comparators their tap voltages between the stage's references
 vrefp (1.2 V) and vrefn (0.6 V). It is two strings of equal sky130_fd_pr__res_xhigh_po segments
 in parallel, each a res_array primitive from vrefn (end a) to vrefp (end b). The Q21 string has
-6 segments and carries t21m and t21p at a third and two thirds of the span. The Q22 string has
-25 segments and carries t22mm, t22m, t22p and t22pp at 0.5 and 1.5 LSB either side of the
-middle, where one LSB at Q22's input is
+6 segments and carries t21m and t21p at a third and two thirds of the span. The Q22 string
+carries t22mm, t22m, t22p and t22pp at 0.5 and 1.5 LSB either side of the middle, where one LSB
+at Q22's input is
 
-    L22 = Ca x 0.4 V / (Ca + Cb + Cp) = 204 fF x 0.4 V / 566 fF = 144.17 mV
+    L22 = Ca x 0.4 V / (Ca + Cb + Cp)
 
-with Ca and Cb of 6 and 8 units of 34 fF and the estimate of 90 fF for Cp. Each tap sits on
+with Ca and Cb of 6 and 8 units of 34 fF and Cp the load of a summing node. Each tap sits on
 the segment boundary nearest its ideal voltage. Q21's thresholds at plus and minus 1.5 LSB use
 vrefp and vrefn directly. The cell holds no ideal element.
 
 A single string would need a count that is a multiple of 3 and also places the Q22 taps within
 1 mV. The least such count is 75, and the Thevenin bound then allows segments of only 0.67 um.
 Two strings let each count be set by its own taps, at the cost of a second current.
+
+Defaults
+--------
+
+The stage's supply bench reads the Q22 input at 0.846 of the weight that Cp = 90 fF gives, at
+tt on the schematic (Stage netlist notes, section Q22 taps): the four comparator inputs and the
+switches load each summing node with about 193 fF. The defaults therefore place the Q22 taps
+for Cp = 193 fF, where one LSB at Q22's input is 204 fF x 0.4 V / 669 fF = 121.97 mV, on a Q22
+string of 49 segments of 5.73 x 1.0 um, the count that places all four taps within 0.36 mV at
+that Cp. The strings draw 59.4 uA. The cell is 377.8 um by 16.8 um, and drc,
+lvs and pex pass at commit 9160c37 (a run of the three checks on the ladder alone). The taps at
+the defaults, by the arithmetic of ``ladder.taps``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - ideal (V)
+     - boundary
+     - error (mV)
+     - Thevenin (kOhm)
+   * - t21p
+     - 1.000000
+     - 4 of 6
+     - +0.000
+     - 4.837
+   * - t21m
+     - 0.800000
+     - 2 of 6
+     - +0.000
+     - 4.837
+   * - t22pp
+     - 0.991480
+     - 32 of 49
+     - +0.357
+     - 4.272
+   * - t22p
+     - 0.930493
+     - 27 of 49
+     - +0.119
+     - 4.664
+   * - t22m
+     - 0.869507
+     - 22 of 49
+     - -0.119
+     - 4.664
+   * - t22mm
+     - 0.808520
+     - 17 of 49
+     - -0.357
+     - 4.272
+
+The sections below were written for the first defaults, Cp = 90 fF on a Q22 string of 25
+segments of 5.73 x 2.15 um, and their figures are those of commit 58ae229. The study deck was
+not run again at the new defaults.
 
 Taps
 ----

@@ -61,11 +61,11 @@ rows over corners and mismatch. Only a run whose last line is SIGNOFF PASS is si
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 There are two configurations. `signoff/primitives.toml` signs off the primitives' reference
-cells. `signoff/stage2.toml` holds the stage's cells that exist so far, the OTA, its
-common-mode feedback network, the quantizers' comparator and the threshold ladder, extracted
-with wire resistance,
-with their benches; the rows of
-the stage that are not built yet stand open in `signoff/pending`.
+cells. `signoff/stage2.toml` holds the stage's cells that are laid out so far (the OTA, its
+common-mode feedback network, the comparator, the capacitor arrays of one side, the threshold
+ladder and the clock block), extracted with wire resistance, with their benches. It also holds the
+whole stage as a schematic, on which the ratio and supply rows are measured until the stage is
+laid out; those rows and the parts not built yet stand open in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -75,7 +75,7 @@ the stage that are not built yet stand open in `signoff/pending`.
 | oroprim/draw | shapes, contacts, via stacks, pin labels and the channel router of the blocks |
 | oroprim/devices | own-drawn MOS rows, MiM units, resistor segments, PNPs and tap rings |
 | oroprim/primitives | the primitives and their reference cells |
-| oroprim/blocks/stage2 | the stage's cells: the OTA, its switched-capacitor common-mode feedback, the comparator and the threshold ladder |
+| oroprim/blocks/stage2 | the stage and its cells: the OTA, its switched-capacitor common-mode feedback, the comparator, the capacitor arrays, the threshold ladder, the switches, the clock block and the bias mirrors |
 | oroprim/model | behavioural model of the stage and the cascade |
 | oroprim/checks | the guard-ring rule check |
 | benches | ngspice decks and bench scripts; benches/study holds studies outside sign-off |
