@@ -27,13 +27,24 @@ Vinn vinn vcm sin(0 {-amp / 2} {fsig})
 Xdut vinp vinn vrefp vrefn vcm vcmi ibias phi1 phi2 tr0 tr1 tr2
 + y21_0 y21_1 y21_2 y21_3 y22_0 y22_1 y22_2 y22_3 vdd 0 stage2
 
-* the capacitor-only nodes and the latches need a start, as in the ratio bench
-.ic v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.vgp)=0.25 v(xdut.vgn)=0.25 v(xdut.cmc)=0.9
-+ v(xdut.sp)=0.9 v(xdut.sn)=0.9
+* the start, as in the ratio bench
+.ic v(xdut.vgp)=0.25 v(xdut.sp)=0.9 v(xdut.sn)=0.9
 + v(y21_0)={vdd} v(y21_1)={vdd} v(y21_2)=0 v(y21_3)=0 v(xdut.y21b_0)=0 v(xdut.y21b_1)=0
 + v(xdut.y21b_2)={vdd} v(xdut.y21b_3)={vdd}
 + v(y22_0)={vdd} v(y22_1)={vdd} v(y22_2)=0 v(y22_3)=0 v(xdut.y22b_0)=0 v(xdut.y22b_1)=0
 + v(xdut.y22b_2)={vdd} v(xdut.y22b_3)={vdd}
+
+* The common-mode loop's balance point is too sharp for an .ic of cmc: a few millivolts off, the
+* outputs start towards a supply, and at ss_cold they stayed there for more than 100 ns. Until
+* 1 ns ideal loops therefore set cmc so that the outputs' common mode sits at vcm, and vgn so
+* that the outputs are equal; then they let go, and the stage keeps the charges that they set.
+Vstart start 0 pwl(0 1 1n 1 1.1n 0)
+Bcm cmset 0 v = 0.9 + 20 * ((v(xdut.outp) + v(xdut.outn)) / 2 - 0.9)
+Bdm vgset 0 v = 0.25 - 0.05 * (v(xdut.outp) - v(xdut.outn))
+Scm xdut.cmc cmset start 0 aid
+Sdm xdut.vgn vgset start 0 aid
+.model aid sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.nodeset v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.cmc)=0.9 v(xdut.vgn)=0.25
 
 .control
 * 0.5 ns largest step
