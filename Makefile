@@ -7,7 +7,7 @@ CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator lock clean
+.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator study-clocks lock clean
 
 all: build
 
@@ -77,3 +77,9 @@ study-comparator: build
 	grep -E '^tap_v' build/study/comparator_gain_tt27.log
 	$(PY) benches/study/comparator_hand.py $$(awk '$$1 == "tap_v" && $$3 == "0" {print $$6}' build/study/comparator_gain_tt27.log)
 	signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt
+
+# the clock block's function, delays, edges and supply current on the schematic at tt, ss_cold and ff_hot, and
+# on the extracted cell at tt
+study-clocks: build
+	signoff sim benches/study/clocks_study.toml clocks --schematic -j 2 --out build/signoff/clocks_schematic
+	signoff sim benches/study/clocks_study.toml clocks --corner tt --out build/signoff/clocks_extracted

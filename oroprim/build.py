@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .blocks.stage2 import cmfb, comparator, ota
+from .blocks.stage2 import clocks, cmfb, comparator, ota
 from .draw import write_gds
 from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from .primitives.netlist import spice
@@ -44,6 +44,7 @@ CELLS = {
     "ota": (ota, ota.OtaParams()),
     "cmfb": (cmfb, cmfb.CmfbParams()),
     "comparator": (comparator, comparator.ComparatorParams()),
+    "clocks": (clocks, clocks.ClocksParams()),
 }
 
 

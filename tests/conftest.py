@@ -35,7 +35,8 @@ def labelled_pins(path, name):
                 continue
             order = layout.properties(shape.prop_id)
             assert order, f"label {shape.text.string} carries no port order"
-            found[shape.text.string] = (dict((key, value) for key, value in order)[1], info.layer)
+            # GDS stores property values as strings, so the order is read back as a number
+            found[shape.text.string] = (int(dict((key, value) for key, value in order)[1]), info.layer)
     return [name for name, _ in sorted(found.items(), key=lambda item: item[1][0])]
 
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from oroprim.draw import Box, Canvas, route, via_point
+from oroprim.draw import Box, Canvas, channel, route, via_point
 
 
 def canvas():
@@ -84,3 +84,24 @@ def test_insert_refuses_a_layer_that_is_not_drawn():
     inner.cell.shapes(inner.layout.layer(99, 0)).insert(db.Box(0, 0, 100, 100))
     with pytest.raises(ValueError, match="99/0 of t is no drawing layer"):
         canvas().insert(inner, 0, 0)
+
+
+def lines_of(*nets_by_line):
+    band = Box(0, 0, 1000, 1000)
+    return [([channel.Terminal(net, "met1", band) for net in nets], band) for nets in nets_by_line]
+
+
+def test_nets_on_lines_apart_share_a_trunk_column():
+    placed = lines_of(["a", "c"], ["b"], ["b", "d"])
+    assert channel.shared_columns(placed, ["a", "b", "c", "d"]) == [["a", "b"], ["c", "d"]]
+
+
+def test_nets_whose_lines_overlap_take_separate_columns():
+    # a reaches lines 0 to 2, so neither b on line 0 nor c on lines 1 and 2 may join it
+    placed = lines_of(["a", "b"], ["c"], ["a", "c"])
+    assert channel.shared_columns(placed, ["a", "b", "c"]) == [["a"], ["b", "c"]]
+
+
+def test_a_net_on_no_line_takes_a_column_of_its_own():
+    placed = lines_of(["a"], ["b"])
+    assert channel.shared_columns(placed, ["ghost", "a", "b"]) == [["ghost"], ["a", "b"]]

@@ -98,15 +98,41 @@ def trunk_places(channel_x, nets, widths):
     return places
 
 
-def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0, slot_pitch=SLOT_PITCH, shared_risers=False):
+def shared_columns(placed, nets):
+    """Nets in order, gathered into trunk columns: a net joins the first column whose nets reach none of its lines."""
+    lines = {net: [k for k, (terminals, _) in enumerate(placed) if any(one.net == net for one in terminals)] for net in nets}
+    columns = []
+    for net in nets:
+        if not lines[net]:
+            columns.append([net])
+            continue
+        low, high = min(lines[net]), max(lines[net])
+        for column in columns:
+            if all(lines[other] and (max(lines[other]) < low or high < min(lines[other])) for other in column):
+                column.append(net)
+                break
+        else:
+            columns.append([net])
+    return columns
+
+
+def route_lines(canvas, placed, channel_x, nets, widths=None, margin=0, slot_pitch=SLOT_PITCH, shared_risers=False,
+                shared_trunks=False):
     """Lifts every terminal to met4 on a track of its line and carries it right to its net's trunk.
 
     nets gives the trunks' order from the left, widths the width of any trunk wider than met3's
     least, margin how far a line's tracks may reach beyond its blocks. Terminals of one net in a
-    line share a track. Returns {net: trunk box} on met3.
+    line share a track. With shared_trunks, nets whose lines do not overlap take one column,
+    one trunk above the other. Returns {net: trunk box} on met3.
     """
     widths = widths or {}
-    trunk_x = trunk_places(channel_x, nets, widths)
+    if shared_trunks:
+        columns = shared_columns(placed, nets)
+        places = trunk_places(channel_x, [column[0] for column in columns],
+                              {column[0]: max(widths.get(net, rule("m3.1")) for net in column) for column in columns})
+        trunk_x = {net: places[column[0]] for column in columns for net in column}
+    else:
+        trunk_x = trunk_places(channel_x, nets, widths)
     reach = {net: [] for net in nets}
 
     for terminals, band in placed:

@@ -168,12 +168,13 @@ CONTACT_PITCH = 1000
 TRUNK = {"vdd": 1200, "vss": 1200}
 
 
-def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=(), wide_straps=False):
+def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, tied_up=(), wide_straps=False, body_bus=False):
     """One matched row in its ring on a canvas of its own, with its terminals named by the OTA's nets.
 
     With wide_straps, every gate strap runs on met1 across the ring's inside, so that a short row
     still offers the router several places to lift it, and a bus of the body's net is tied to the
-    ring inside the block.
+    ring inside the block. With body_bus, that bus stays a terminal as well, so the router lifts
+    it on its own and the row's supply current need not pass the ring.
     """
     canvas = Canvas(db.Layout(), "row", CONTACT_PITCH)
     canvas.layout.dbu = tech.DBU
@@ -188,7 +189,8 @@ def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, 
         first = drawn.row.columns[0]
         if nets[0] == body and body in buses_out:
             canvas.rect("met1", Box(drawn.inner.left, first.bottom, first.right, first.top))
-            del buses_out[body]
+            if not body_bus:
+                del buses_out[body]
     terminals = [Terminal(names.get(net, net), "met1", strap) for net, strap in drawn.straps.items() if net != body]
     if bottom == body:
         # the fingers that keep units apart are tied to the ring on met1
@@ -199,9 +201,9 @@ def row_block(name, device, w, l, gates, nets, top, bottom, buses, body, names, 
     return Block(canvas, terminals, name=name, tap="p" if tech.DEVICES[device]["kind"] == "n" else "n")
 
 
-def own_row(row, wide_straps=False):
+def own_row(row, wide_straps=False, body_bus=False):
     return row_block(row.name, row.device, row.w, row.l, list(row.gates), list(row.nets), row.top, row.bottom, row.buses, row.body, {},
-                     row.tied_up, wide_straps)
+                     row.tied_up, wide_straps, body_bus)
 
 
 def pair_row(name, params, ports, wide_straps=False):

@@ -62,9 +62,9 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 There are two configurations. `signoff/primitives.toml` signs off the primitives' reference
 cells. `signoff/stage2.toml` holds the stage's cells that exist so far, the OTA, its
-common-mode feedback network and the quantizers' comparator, extracted with wire resistance,
-with their benches; the rows of
-the stage that are not built yet stand open in `signoff/pending`.
+common-mode feedback network, the quantizers' comparator and the clock block, extracted with
+wire resistance, with their benches; the rows of the stage that are not built yet stand open
+in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -74,7 +74,7 @@ the stage that are not built yet stand open in `signoff/pending`.
 | oroprim/draw | shapes, contacts, via stacks, pin labels and the channel router of the blocks |
 | oroprim/devices | own-drawn MOS rows, MiM units, resistor segments, PNPs and tap rings |
 | oroprim/primitives | the primitives and their reference cells |
-| oroprim/blocks/stage2 | the stage's cells: the OTA, its switched-capacitor common-mode feedback and the comparator |
+| oroprim/blocks/stage2 | the stage's cells: the OTA, its switched-capacitor common-mode feedback, the comparator and the clock block |
 | oroprim/model | behavioural model of the stage and the cascade |
 | oroprim/checks | the guard-ring rule check |
 | benches | ngspice decks and bench scripts; benches/study holds studies outside sign-off |
