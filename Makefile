@@ -7,7 +7,7 @@ CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator study-ladder lock clean
+.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator study-ladder study-clocks lock clean
 
 all: build
 
@@ -83,3 +83,9 @@ study-comparator: build
 study-ladder: build
 	signoff sim benches/study/ladder.toml ladder --schematic --corner tt --samples 0
 	signoff sim benches/study/ladder.toml ladder --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0
+
+# the clock block's function, delays, edges and supply current on the schematic at tt, ss_cold and ff_hot, and
+# on the extracted cell at tt
+study-clocks: build
+	signoff sim benches/study/clocks_study.toml clocks --schematic -j 2 --out build/signoff/clocks_schematic
+	signoff sim benches/study/clocks_study.toml clocks --corner tt --out build/signoff/clocks_extracted

@@ -4,7 +4,7 @@ import sys
 
 import klayout.db as db
 
-from .blocks.stage2 import caps, cmfb, comparator, ladder, ota, stage2
+from .blocks.stage2 import caps, clocks, cmfb, comparator, ladder, ota, stage2
 from .draw import write_gds
 from .primitives import cap_array, mirror, pair, pnp_array, res_array, ring, ring_dnw, tgate
 from .primitives.netlist import merge_parallel, spice
@@ -46,6 +46,7 @@ CELLS = {
     "comparator": (comparator, comparator.ComparatorParams()),
     "caps": (caps, caps.CapsParams()),
     "ladder": (ladder, ladder.LadderParams()),
+    "clocks": (clocks, clocks.ClocksParams()),
 }
 
 # cells with a schematic and no layout yet. Their parallel fingers are joined and their shorted
