@@ -296,6 +296,19 @@ the sign-off run's spec check took 2,744 s on 8 cores while a 300-sample schemat
 them. A decision costs about twice what it would with the supply nets' wiring collapsed, because
 the extracted vss and vdd nets carry 4,234 of the cell's 4,714 resistors in a dense mesh.
 
+Bench at the stage's taps
+-------------------------
+
+From commit 9160c37 the bench runs 16 conditions, not 24: the eight taps at the two common modes
+moved by +-13.5 mV, which the plan's method names, without the unmoved one, which was never the
+worst in the 150 runs above. The Q22 taps follow the ladder's Cp of 193 fF (Stage netlist
+notes), at +-60.99 mV and +-182.96 mV, and the decision time is taken at the common mode moved
+up. A sign-off run of commit fcce4cc, stopped before it ended, gave these figures for
+offset_mv on the extracted cell, mean + 3 sigma of 30 samples: 19.25 mV at tt, 20.93 mV at
+ss_hot and 22.02 mV at ss_cold, against 19.36, 21.11 and 22.02 mV with 24 conditions; ff_hot had
+8 samples and ff_cold none, and the whole row with 16 conditions was not collected here. A run
+of the bench costs about two thirds of what it did.
+
 Weaknesses
 ----------
 

@@ -51,7 +51,11 @@ comparator's kickback.
        factor in phi2 becomes 0.26.
      - A pytest hand calculation of the LSB charge from the generator's unit counts. The
        transfer bench at tt on the schematic.
-     - open
+     - covered on the schematic: test_lsb_and_k_from_the_generators_unit_counts reads 8 units a
+       DAC element, 24 of Ci and 32 of Cs at trim code 4 from the stage's netlist, so one LSB
+       steps the integrator by 0.4 V and k = 2, and holds the model's unit counts to them. The
+       supply bench's integrator output, read in LSB of 0.4 V, follows the model's p within
+       0.011 LSB over 16 periods at tt (Stage netlist notes). The transfer bench is open.
    * - 4
      - A plain mean of 256 outputs is quantized to 1/256 LSB, which is 0.48 % of gain at
        0.8 LSB. In the model a true error of 0.60 % read 0.33 % and passed, and a true error
@@ -148,7 +152,11 @@ comparator's kickback.
      - The Q22 taps are scaled by Ca/(Ca + Cb + Cp) with the extracted Cp. The model carries
        the same thresholds and the untrimmed Cb.
      - Q22 threshold sweep. Bit-stream comparison at codes 0, 4 and 7.
-     - open
+     - partly covered: the supply bench read the Q22 input at 0.846 of the weight that Cp =
+       90 fF gives, so Cp is 193 fF on the schematic and the ladder's Q22 taps are set for it;
+       q22_gain then reads 0.985 to 1.037 over the corners, and the bit streams part from the
+       model only within 18 mV of a threshold, at code 4 (Stage netlist notes). The extracted
+       Cp, the threshold sweep and codes 0 and 7 are open.
    * - 12
      - The stage's own delay is one sample. In the model the in-band residue of y2 - z^-d u
        is 32 for d = 1 and 849 for d = 2, and placing z^-2 inside the stage would cost 7 dB
@@ -183,7 +191,8 @@ comparator's kickback.
      - Sampler B alone at two DC inputs, one integration each, with the virtual ground
        probed.
      - Hand check against 32/24. The doubled-Ci fault.
-     - open
+     - covered on the schematic: the ratio bench takes sampler B alone at +-0.12 V with the
+       virtual ground probed, RATIO15
    * - 16
      - The requirements name a doubled integrating capacitor as a gain-error fault. The DC
        transfer of the modulator is set by Cs/Ce, so a doubled Ci leaves dc_gain_error
@@ -191,7 +200,7 @@ comparator's kickback.
      - decision
      - The fault is caught by cs_ci_ratio_error, which reads -50 %.
      - ``[[fault]]`` ci_doubled.
-     - open
+     - covered on the schematic: ci_doubled is caught by cs_ci_ratio_error/schematic FAULT16
    * - 17
      - One LSB at the integrator output is 16 x 0.6 V / 24 = 0.4 V, so the outer threshold of
        Q21 is 0.6 V differential. If the input pair of a latch compares vinp with vinn and its
