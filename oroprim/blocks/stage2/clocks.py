@@ -25,24 +25,24 @@ TRIMS = 3
 
 @dataclasses.dataclass(frozen=True)
 class ClocksParams:
-    l: float = 0.15               # every gate but the delay inverters
+    l: float = 0.18               # every gate but the delay inverters
     # finger widths in um, nmos then pmos, stage by stage
-    phase_n_w: float = 2.0        # input inverters and the p, pb drivers
-    phase_p_w: float = 4.0
+    phase_n_w: float = 2.4        # input inverters and the p, pb drivers
+    phase_p_w: float = 4.8
     phase_units: int = 1          # units of two fingers in each p and pb driver
-    delay_n_w: float = 0.6        # the inverter that delays pd and pdb, and the lclk inverter beside it
-    delay_p_w: float = 2.0
+    delay_n_w: float = 0.84       # the inverter that delays pd and pdb, and the lclk inverter beside it
+    delay_p_w: float = 2.8
     delay_l: float = 0.18
     latch_units: int = 1          # lclk inverter
-    drive_n_w: float = 3.0        # pd and pdb drivers
-    drive_p_w: float = 6.0
+    drive_n_w: float = 3.5        # pd and pdb drivers
+    drive_p_w: float = 7.0
     delayed_units: int = 6        # pd driver
     delayed_b_units: int = 5      # pdb driver
-    nand_n_w: float = 2.0         # stacked fingers
-    nand_p_w: float = 2.5
+    nand_n_w: float = 2.4         # stacked fingers
+    nand_p_w: float = 3.0
     nand_units: int = 2           # pairs of stacks, and units of each pmos
-    dac_n_w: float = 0.7          # dh and dl inverters
-    dac_p_w: float = 1.5
+    dac_n_w: float = 0.9          # dh and dl inverters
+    dac_p_w: float = 1.9
     trim_n_w: float = 0.42
     trim_p_w: float = 0.84
 
