@@ -51,6 +51,11 @@ Sdm xdut.vgn vgset start 0 aid
 .model aid sw vt=0.5 vh=0.1 ron=1 roff=1e13
 .nodeset v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.cmc)=0.9 v(xdut.vgn)=0.25
 
+
+* At ss_cold one comparator's xhigh_po loads once settled in an operating point with internal
+* nodes at -78 V that sent 19 mA into VDD. A shunt of 1 Tohm from every node to ground, 1 pA a
+* volt, leaves no such point.
+.option rshunt=1e12
 .control
 * 0.5 ns largest step
 tran 0.1n 249n 0 0.5n
