@@ -37,13 +37,13 @@ Xdut vinp vinn vrefp vrefn vcm vcmi ibias phi1 phi2 tr0 tr1 tr2
 * The common-mode loop's balance point is too sharp for an .ic of cmc: a few millivolts off, the
 * outputs start towards a supply, and at ss_cold they stayed there for more than 100 ns. Until
 * 1 ns ideal loops therefore set cmc so that the outputs' common mode sits at vcm, and vgn so
-* that the outputs are equal; then they let go, and the stage keeps the charges that they set.
-Vstart start 0 pwl(0 1 1n 1 1.1n 0)
-Bcm cmset 0 v = 0.9 + 20 * ((v(xdut.outp) + v(xdut.outn)) / 2 - 0.9)
-Bdm vgset 0 v = 0.25 - 0.05 * (v(xdut.outp) - v(xdut.outn))
-Scm xdut.cmc cmset start 0 aid
-Sdm xdut.vgn vgset start 0 aid
-.model aid sw vt=0.5 vh=0.1 ron=1 roff=1e13
+* that the outputs are equal, each through a conductance of 1 S that falls to zero from 1 ns to
+* 3 ns; the stage keeps the charges that they set. A switch that let go at once stopped 4 of 150
+* runs with too small a time step. The targets are clamped, because unclamped the operating point
+* once settled with the outputs at VDD and cmc at 18.9 V.
+Vstart start 0 pwl(0 1 1n 1 3n 0)
+Bcm xdut.cmc 0 i = v(start) * (v(xdut.cmc) - min(max(0.9 + 20 * ((v(xdut.outp) + v(xdut.outn)) / 2 - 0.9), 0.6), 1.2))
+Bdm xdut.vgn 0 i = v(start) * (v(xdut.vgn) - min(max(0.25 - 0.05 * (v(xdut.outp) - v(xdut.outn)), 0.2), 0.3))
 .nodeset v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.cmc)=0.9 v(xdut.vgn)=0.25
 
 
