@@ -45,6 +45,9 @@ Vstart start 0 pwl(0 1 1n 1 3n 0)
 Bcm xdut.cmc 0 i = v(start) * (v(xdut.cmc) - min(max(0.9 + 20 * ((v(xdut.outp) + v(xdut.outn)) / 2 - 0.9), 0.6), 1.2))
 Bdm xdut.vgn 0 i = v(start) * (v(xdut.vgn) - min(max(0.25 - 0.05 * (v(xdut.outp) - v(xdut.outn)), 0.2), 0.3))
 .nodeset v(xdut.outp)=0.9 v(xdut.outn)=0.9 v(xdut.cmc)=0.9 v(xdut.vgn)=0.25
+* the OTA's first stage held near its own levels in the operating point: left free, one mismatch
+* sample at tt settled with the Miller resistors' inner nodes at 3e9 V
+.ic v(xdut.xota.x1a)=0.75 v(xdut.xota.x1b)=0.75 v(xdut.xota.y1a)=0.4 v(xdut.xota.y1b)=0.4
 
 
 * At ss_cold one comparator's xhigh_po loads once settled in an operating point with internal
