@@ -1,4 +1,5 @@
-"""Compares the stage's y21 and y22* with the model, resynchronised to the circuit's own y22*.
+"""Compares the stage's y21 and y22* with the model, resynchronised to the circuit's own y22*
+from the circuit's own integrator state at the first period.
 
 Reads stage.dat, written by the supply bench's wrdata: time, then vid, vod, vsd and the eight
 comparator outputs. Prints the comparison table and the counts of mismatches outside and inside
@@ -74,7 +75,9 @@ def level(data, bank, t, vdd):
 def compare(data, periods, vdd, lsb22):
     """One row a period: inputs, circuit and model outputs, and each quantizer's input in LSB."""
     rows = []
-    p = 0.0
+    # the model starts from the circuit's own state at the first latch edge, which the bench's
+    # start leaves a little off zero
+    p = at(data, "vod", SAMPLE_A) / STEP
     for n in range(periods):
         u_a = K * at(data, "vid", SAMPLE_A + n * PERIOD) / VR
         u_b = K * at(data, "vid", SAMPLE_B + n * PERIOD) / VR

@@ -55,7 +55,7 @@ comparator's kickback.
        DAC element, 24 of Ci and 32 of Cs at trim code 4 from the stage's netlist, so one LSB
        steps the integrator by 0.4 V and k = 2, and holds the model's unit counts to them. The
        supply bench's integrator output, read in LSB of 0.4 V, follows the model's p within
-       0.011 LSB over 16 periods at tt (Stage netlist notes). The transfer bench is open.
+       0.006 LSB over 16 periods at tt (Stage netlist notes). The transfer bench is open.
    * - 4
      - A plain mean of 256 outputs is quantized to 1/256 LSB, which is 0.48 % of gain at
        0.8 LSB. In the model a true error of 0.60 % read 0.33 % and passed, and a true error
@@ -154,8 +154,8 @@ comparator's kickback.
      - Q22 threshold sweep. Bit-stream comparison at codes 0, 4 and 7.
      - partly covered: the supply bench read the Q22 input at 0.846 of the weight that Cp =
        90 fF gives, so Cp is 193 fF on the schematic and the ladder's Q22 taps are set for it;
-       q22_gain then reads 0.985 to 1.037 over the corners, and the bit streams part from the
-       model only within 18 mV of a threshold, at code 4 (Stage netlist notes). The extracted
+       q22_gain then reads 0.984 to 1.036 over the corners, and the bit streams part from the
+       model only within 5.4 mV of a threshold, at code 4 (Stage netlist notes). The extracted
        Cp, the threshold sweep and codes 0 and 7 are open.
    * - 12
      - The stage's own delay is one sample. In the model the in-band residue of y2 - z^-d u
@@ -192,7 +192,8 @@ comparator's kickback.
        probed.
      - Hand check against 32/24. The doubled-Ci fault.
      - covered on the schematic: the ratio bench takes sampler B alone at +-0.12 V with the
-       virtual ground probed, RATIO15
+       virtual ground probed and reads 1.3324 at tt against the hand 32/24 = 1.3333 (signoff
+       sim at commit e94d842). The doubled-Ci fault is row 16.
    * - 16
      - The requirements name a doubled integrating capacitor as a gain-error fault. The DC
        transfer of the modulator is set by Cs/Ce, so a doubled Ci leaves dc_gain_error
@@ -200,7 +201,10 @@ comparator's kickback.
      - decision
      - The fault is caught by cs_ci_ratio_error, which reads -50 %.
      - ``[[fault]]`` ci_doubled.
-     - covered on the schematic: ci_doubled is caught by cs_ci_ratio_error/schematic FAULT16
+     - covered on the schematic: ``[[fault]]`` ci_doubled names cs_ci_ratio_error/schematic,
+       and the ratio bench on the patched copy reads -50.035 % at tt and -49.988 % at ss_cold
+       (signoff sim at commit 37a5f18 with the patch applied; the start changed after, not the
+       arithmetic).
    * - 17
      - One LSB at the integrator output is 16 x 0.6 V / 24 = 0.4 V, so the outer threshold of
        Q21 is 0.6 V differential. If the input pair of a latch compares vinp with vinn and its

@@ -80,27 +80,34 @@ Cells
      - notes
    * - ota, cmfb
      - one each
-     - OTA notes, Common-mode feedback notes
+     - OTA notes, Common-mode feedback notes. Laid out, in sign-off
    * - caps
      - one a side
      - samplers A and B of 28 units and trims of 1, 2 and 4, the DAC of four elements of 8,
-       Ci of 24 in two halves beside the samplers, Ca of 6 and Cb of 8 (Capacitor arrays notes)
+       Ci of 24 in two halves beside the samplers, Ca of 6 and Cb of 8 (Capacitor arrays notes).
+       Laid out, 11,849 um2, in sign-off
    * - ladder
      - one
-     - Q21's taps on a string of 6 segments, Q22's on a string of 49 (Threshold ladder notes)
+     - Q21's taps on a string of 6 segments, Q22's on a string of 49 (Threshold ladder notes).
+       Laid out, 6,358 um2, in sign-off
    * - comparator
      - eight
-     - Comparator notes
+     - Comparator notes. Laid out, 3,295 um2, in sign-off
    * - clocks
      - one
-     - Clock block notes
+     - Clock block notes. Laid out, 5,039 um2, in sign-off
    * - switches
      - one set a side
-     - the tgate primitive and an nmos-only row, in the table below
+     - the tgate primitive and an nmos-only row, in the table below. Not laid out
    * - bias
      - one
      - an nmos mirror takes IBIAS and feeds a pmos mirror of 2.5 uA units, which sources 10 uA
-       into the OTA's ibias and 5 uA into each comparator's
+       into the OTA's ibias and 5 uA into each comparator's. Not laid out
+
+The caps, ladder and clocks cells pass drc, lvs and pex with wire resistance (a run of those
+three checks on the three cells at commit 89ad2f9). The switches and the bias mirrors have
+netlist generators only; their primitives' own layout generators draw them when the stage is
+laid out whole.
 
 Switches
 --------
@@ -197,21 +204,36 @@ and the virtual grounds set by ``.ic`` at 0.9 V and 0.25 V, the outputs fell to 
 nanosecond at tt and came back within 45 ns, but at ss_cold they stayed at VDD for over 100 ns
 in mismatch samples. The first codes were then off by up to two levels, the integrator left its
 range, and the ratio read -1.77 % to +3.00 % over 30 samples at ss_cold (a sign-off run of
-commit fcce4cc with an earlier clock block). Both benches therefore start with two ideal loops
-that let go at 1 ns: one sets cmc so that the outputs' common mode sits at vcm, and one sets vgn
-so that the outputs are equal.
-The stage keeps the charges that they leave, so it starts at its own balance point, with the
-OTA's offset on the virtual grounds. Side p's virtual ground, the summing nodes and both codes
-have an ``.ic``.
+commit fcce4cc with an earlier clock block).
+
+Both benches therefore start from two ideal loops in the testbench: one sets cmc so that the
+outputs' common mode sits at vcm, and one sets vgn so that the outputs are equal, each through a
+conductance of 1 S that falls to zero from 1 ns to 3 ns. The stage keeps the charges that they
+leave, so it starts at its own balance point, with the OTA's offset on the virtual grounds. Three
+more measures keep the operating point physical, each added after a run went wrong:
+
+- the loops' targets are clamped to 0.6 V to 1.2 V for cmc and 0.2 V to 0.3 V for vgn, because
+  one mismatch sample at tt settled with cmc at 18.9 V and both outputs at VDD;
+- the OTA's first-stage nodes x1a, x1b, y1a and y1b have an ``.ic`` near their levels (0.75 V
+  and 0.4 V), because one sample settled with the Miller resistors' inner nodes at 3e9 V;
+- ``rshunt`` puts 1 Tohm, 1 pA a volt, from every node to ground, because at ss_cold one
+  comparator's xhigh_po loads settled with inner nodes at -78 V and 19 mA flowed from the stage
+  into VDD.
+
+The kit's resistor model is behavioural and admits such points. Ideal switches in place of the
+falling conductance stopped 4 of 150 ratio runs with too small a time step. Side p's virtual
+ground, the summing nodes and both codes have an ``.ic`` as well.
 
 Bit streams at tt
 -----------------
 
 The supply bench's post script prints the table below at every corner. At tt on the schematic
-(signoff sim of the supply bench at commit ce9221c) every one of the 16 periods agrees with the
-model in y21 and y22*, q22_gain reads 1.0105, and the circuit's integrator output follows the
-model's p within 0.011 LSB. u and p are in LSB; the circuit's p is the differential output over
-0.4 V and its Q22 input the differential summing node over the ladder's 121.97 mV.
+(signoff sim of the supply bench at commit e94d842, its data compared again by the script of the
+commit after) every one of the 16 periods agrees with the model in y21 and y22*, q22_gain reads
+1.0116, and the circuit's integrator output follows the model's p within 0.006 LSB. The model
+starts from the circuit's own p at the first latch edge, -0.140 LSB, which the bench's start
+leaves. u and p are in LSB; the circuit's p is the differential output over 0.4 V and its Q22
+input the differential summing node over the ladder's 121.97 mV.
 
 .. list-table::
    :header-rows: 1
@@ -228,152 +250,151 @@ model's p within 0.011 LSB. u and p are in LSB; the circuit's p is the different
    * - 0
      - +0.148
      - +0.299
-     - +0.000
-     - +0.008
+     - -0.140
+     - -0.140
      - +0 / +0
-     - +0.148
-     - +0.160
+     - +0.008
+     - +0.010
      - +0 / +0
    * - 1
      - +0.438
      - +0.560
-     - +0.447
-     - +0.453
+     - +0.307
+     - +0.305
      - +0 / +0
-     - +0.885
-     - +0.905
+     - +0.745
+     - +0.769
      - +1 / +1
    * - 2
      - +0.661
      - +0.736
-     - +0.445
-     - +0.449
+     - +0.305
+     - +0.302
      - +0 / +0
-     - +1.106
-     - +1.125
+     - +0.966
+     - +0.980
      - +1 / +1
    * - 3
      - +0.783
      - +0.800
-     - +0.842
-     - +0.845
+     - +0.702
+     - +0.697
      - +1 / +1
-     - +1.625
-     - +1.646
-     - +2 / +2
+     - +1.485
+     - +1.500
+     - +1 / +1
    * - 4
      - +0.786
      - +0.742
-     - +0.425
-     - +0.427
-     - +0 / +0
-     - +1.211
-     - +1.226
+     - +1.285
+     - +1.279
      - +1 / +1
+     - +2.071
+     - +2.087
+     - +2 / +2
    * - 5
      - +0.670
      - +0.571
-     - +0.953
-     - +0.955
+     - +0.813
+     - +0.808
      - +1 / +1
-     - +1.623
-     - +1.641
-     - +2 / +2
+     - +1.483
+     - +1.493
+     - +1 / +1
    * - 6
      - +0.451
      - +0.313
-     - +0.194
-     - +0.197
-     - +0 / +0
-     - +0.645
-     - +0.653
+     - +1.054
+     - +1.049
      - +1 / +1
+     - +1.505
+     - +1.516
+     - +2 / +2
    * - 7
      - +0.164
      - +0.008
-     - -0.042
-     - -0.038
+     - -0.182
+     - -0.186
      - +0 / +0
-     - +0.122
-     - +0.127
+     - -0.018
+     - -0.022
      - +0 / +0
    * - 8
      - -0.148
      - -0.299
-     - +0.130
-     - +0.135
-     - +0 / +0
-     - -0.018
+     - -0.010
      - -0.013
+     - +0 / +0
+     - -0.159
+     - -0.163
      - +0 / +0
    * - 9
      - -0.438
      - -0.560
-     - -0.317
-     - -0.310
+     - -0.457
+     - -0.458
      - +0 / +0
-     - -0.755
-     - -0.755
+     - -0.895
+     - -0.906
      - -1 / -1
    * - 10
      - -0.661
      - -0.736
-     - -0.315
-     - -0.307
+     - -0.455
+     - -0.455
      - +0 / +0
-     - -0.976
-     - -0.977
+     - -1.116
+     - -1.128
      - -1 / -1
    * - 11
      - -0.783
      - -0.800
-     - -0.712
-     - -0.702
+     - -0.852
+     - -0.850
      - -1 / -1
-     - -1.495
-     - -1.500
-     - -1 / -1
+     - -1.635
+     - -1.651
+     - -2 / -2
    * - 12
      - -0.786
      - -0.742
-     - -1.295
-     - -1.284
+     - -0.435
+     - -0.433
+     - +0 / +0
+     - -1.221
+     - -1.231
      - -1 / -1
-     - -2.081
-     - -2.090
-     - -2 / -2
    * - 13
      - -0.670
      - -0.571
-     - -0.823
-     - -0.812
+     - -0.964
+     - -0.961
      - -1 / -1
-     - -1.493
-     - -1.497
-     - -1 / -1
+     - -1.633
+     - -1.647
+     - -2 / -2
    * - 14
      - -0.451
      - -0.313
-     - -1.064
-     - -1.053
+     - -0.204
+     - -0.202
+     - +0 / +0
+     - -0.655
+     - -0.659
      - -1 / -1
-     - -1.515
-     - -1.519
-     - -2 / -2
    * - 15
      - -0.164
      - -0.008
-     - +0.172
-     - +0.181
+     - +0.031
+     - +0.033
      - +0 / +0
-     - +0.008
-     - +0.018
+     - -0.132
+     - -0.132
      - +0 / +0
 
-At the other corners every mismatch lies within the comparator offset band: 2 at ss_hot, 1 at
-ff_hot and 5 at ff_cold, each 0.6 mV to 18 mV from a threshold at the Q22 input, and none at
-ss_cold. At ff_cold three of them are Q22 reading +1 where the model reads +2 with p + u at
-1.62 to 1.65 LSB, 15 mV to 18 mV above the 1.5 LSB threshold.
+At the other corners every mismatch lies within the comparator offset band, within 5.4 mV of
+a threshold: 2 at ss_hot, none at ss_cold, 3 at ff_hot and 2 at ff_cold (the list of test misses
+holds them).
 
 Hand calculations
 -----------------
@@ -384,15 +405,17 @@ elements, so one LSB steps the differential integrator output by 2 Ce VR / Ci =
 2 x 8 x 0.6 V / 24 = 0.4 V, and k = Cs/(2 Ce) = 32/16 = 2 at trim code 4. The unit counts are
 read from the stage's netlist by ``test_lsb_and_k_from_the_generators_unit_counts``, which also
 holds the model's unit counts to the generator's. The supply bench reads the differential integrator output in LSB of 0.4 V at each Q21
-instant, and over its 16 periods at tt it follows the model's p within 0.011 LSB (table below).
+instant, and over its 16 periods at tt it follows the model's p within 0.006 LSB (table below).
 
-Cs/Ci. The unit counts give 32/24 = 1.3333. @@RATIO
+Cs/Ci. The unit counts give 32/24 = 1.3333. The ratio bench reads 1.3324 at tt and 1.3336 at
+ss_cold with no mismatch, -0.073 % and +0.018 % (signoff sim at commit e94d842). The
+stand-in tests hold the bench's arithmetic to a known ratio within 0.02 %.
 
 Supply current. The OTA draws 0.512 mA at tt with its bias fed from
 elsewhere (OTA notes), each comparator 23.2 uA (Comparator notes), the pmos bias mirror 60 uA
 (10 uA for its own diode, 10 uA into the OTA and 5 uA into each comparator), and the clock
 block about 105 uA with its study's loads at tt (Clock block notes): 0.512 + 0.186 + 0.060 +
-0.105 = 0.863 mA. The supply bench reads 0.808 mA at tt; the comparator and clock figures were
+0.105 = 0.863 mA. The supply bench reads 0.812 mA at tt; the comparator and clock figures were
 taken at their own benches' clock rates and loads, which the stage's are below.
 
 Q22 taps
@@ -403,7 +426,7 @@ Ca x 0.4 V / (Ca + Cb + Cp). With the first estimate of 90 fF the supply bench a
 Q22 input at 0.846 of that weight, for both p and u alike (a least-squares fit over the 16
 periods gave 0.845 and 0.847), which is a Cp of 193 fF: the four preamplifier inputs of
 16/0.5 um and the switches on each node. The ladder's default is now Cp = 193 fF on a Q22
-string of 49 segments (Threshold ladder notes), and q22_gain reads 0.985 to 1.037 over the corners on the supply bench. Cp does not
+string of 49 segments (Threshold ladder notes), and q22_gain reads 0.984 to 1.036 over the corners on the supply bench. Cp does not
 follow the MiM unit across corners, so the Q22 step moves with the capacitance corner; the
 layout issue sets Cp from the extracted stage.
 
@@ -443,6 +466,9 @@ Weaknesses
 - The stage has no layout, so both rows stand open on the schematic. The schematic joins
   parallel fingers and leaves out shorted dummies, as LVS does; the dummies' junctions are
   absent from its runs.
+- The benches need a shunt on every node and an ``.ic`` in the OTA to keep the operating point
+  physical (section The start); each was added after one run went wrong, and the extracted stage
+  may need more.
 - The benches start from ideal loops in the testbench (section The start); a start from the
   stage's own common-mode network alone takes some 20 channel periods (Common-mode feedback
   notes) and was not run.
@@ -451,8 +477,9 @@ Weaknesses
   threshold (Comparator notes, section Decision time), is taken on a moving input; the summing
   node is reset by p2d for the same reason. Both stay inside the comparator's offset band.
 - The Q22 step follows the MiM unit across corners while Cp does not; q22_gain reads
-  0.985 (ff_cold) to 1.037 (ss_hot) over the corners.
+  0.984 (ff_cold) to 1.036 (ss_hot) over the corners.
 - Sampler A and the DAC share one top-plate net, so the DAC's matching to Cs rests on two
   arrays' centroids, not one (Capacitor arrays notes).
+- The switches and bias mirrors are not laid out as cells of their own.
 - The bits comparison runs 16 periods of one input; the gated 64-period comparison on the
   extracted stage and the fault that wires Q21 to the Q22 taps are not written.
