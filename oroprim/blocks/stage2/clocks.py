@@ -1,17 +1,14 @@
 """The stage's clock block: buffered and delayed phases, the latch clock, the DAC drive and the trim drive."""
 
-import collections
 import dataclasses
 
 import hdl21 as h
 import klayout.db as db
 
-from ...devices.taps import RING_WIDTH, draw_tap_ring
-from ...draw import Box, Canvas, channel, nm, via_point
+from ...draw import Canvas, nm
 from ...tech import sky130 as tech
 from . import ota
-from .comparator import check_edges
-from .rows import Row, Unit, build_row
+from .rows import Row, Unit, build_row, draw_in_ring
 
 PORTS = ["phi1", "phi2", "q0", "q1", "q2", "q3", "qb0", "qb1", "qb2", "qb3", "tr0", "tr1", "tr2",
          "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "lclk",
@@ -158,29 +155,4 @@ def layout(params, name="clocks", library=None):
     library = library or db.Layout()
     library.dbu = tech.DBU
     canvas = Canvas(library, name)
-    lines = floorplan(params)
-    placed = channel.place(canvas, lines, GAP)
-    check_edges(lines)
-    ring = canvas.extent
-    inner = ring.grow(-nm(RING_WIDTH))
-    draw_tap_ring(canvas, "p", inner, covered=[block.placed for line in lines for block in line if block.tap == "p"])
-
-    # a NAND's stack middle stays inside its row and needs no route
-    count = collections.Counter(one.net for terminals, _ in placed for one in terminals)
-    placed = [([one for one in terminals if count[one.net] > 1 or one.net in PORTS], band) for terminals, band in placed]
-    nets = sorted({one.net for terminals, _ in placed for one in terminals})
-    missing = set(PORTS) - set(nets)
-    if missing:
-        raise ValueError(f"ports {sorted(missing)} reach no block")
-    order = [net for net in PORTS if net not in TRUNK] + [net for net in nets if net not in PORTS] + list(TRUNK)
-    trunks = channel.route_lines(canvas, placed, ring.right + GAP, order, TRUNK, GAP // 2 - channel.TRACK_PITCH // 4,
-                                 SLOT_PITCH, shared_risers=True, shared_trunks=True)
-
-    # the cell's ring joins the vss trunk on met1, under the other trunks
-    trunk = trunks["vss"]
-    y = trunk.bottom + channel.PAD // 2
-    canvas.rect("met1", Box(inner.right, y - channel.PAD // 2, trunk.center_x + channel.PAD // 2, y + channel.PAD // 2))
-    via_point(canvas, trunk.center_x, y, "met1", "met3", channel.PAD)
-    for port in PORTS:
-        canvas.pin(port, "met3", trunks[port])
-    return canvas
+    return draw_in_ring(canvas, floorplan(params), PORTS, TRUNK, GAP, SLOT_PITCH, shared_trunks=True)

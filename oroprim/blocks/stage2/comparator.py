@@ -4,18 +4,16 @@ The preamplifier's tails carry a constant current, so the tap devices' common so
 still when the latch fires and the ladder taps see no kickback from them.
 """
 
-import collections
 import dataclasses
 
 import hdl21 as h
 import klayout.db as db
 
-from ...devices.taps import RING_WIDTH, draw_tap_ring
-from ...draw import Box, Canvas, channel, nm, via_point
+from ...draw import Box, Canvas, channel, nm
 from ...primitives import pair, res_array
 from ...tech import sky130 as tech
 from . import ota
-from .rows import Row, Unit, build_row
+from .rows import Row, Unit, build_row, draw_in_ring
 
 PORTS = ["inp", "inn", "tapp", "tapn", "clk", "q", "qb", "ibias", "vdd", "vss"]
 
@@ -197,60 +195,14 @@ def floorplan(params):
     ]
 
 
-def check_edges(lines):
-    """Refuses a plan whose blocks at the cell's edges are not all in p-tap rings, or would come too close to them."""
-    left = min(block.placed.left for line in lines for block in line)
-    right = max(block.placed.right for line in lines for block in line)
-    for k, line in enumerate(lines):
-        blocks = [block for block in line if block.tap is not None or block.terminals]
-        first, last = blocks[0], line[-1]
-        if first.placed.left == left and first.tap != "p":
-            raise ValueError(f"line {k} starts with {first.name}, which is not in a p-tap ring")
-        if last.placed.right == right and last.tap != "p":
-            raise ValueError(f"line {k} ends at the cell's edge with {last.name}, which is not in a p-tap ring")
-        if 0 < right - last.placed.right < GAP // 2:
-            raise ValueError(f"line {k} ends {right - last.placed.right} nm short of the cell's edge, too near its ring")
-    for line in (lines[0], lines[-1]):
-        if len({block.placed.height for block in line}) != 1 or any(block.tap != "p" for block in line):
-            raise ValueError("the first and last lines must hold p-tap blocks of one height")
-
-
 def layout(params, name="comparator", library=None):
     """The blocks in lines inside one p-tap ring, each terminal carried on met4 to a met3 trunk right of the ring."""
     library = library or db.Layout()
     library.dbu = tech.DBU
     canvas = Canvas(library, name)
-    lines = floorplan(params)
-    placed = channel.place(canvas, lines, GAP)
-    check_edges(lines)
-    # the cell's ring runs over the rings of the blocks at its edges, whose contacts serve it there
-    ring = canvas.extent
-    inner = ring.grow(-nm(RING_WIDTH))
-    draw_tap_ring(canvas, "p", inner, covered=[block.placed for line in lines for block in line if block.tap == "p"])
-
-    # a net inside one block only, such as a stack's middle, needs no route
-    count = collections.Counter(one.net for terminals, _ in placed for one in terminals)
-    placed = [([one for one in terminals if count[one.net] > 1 or one.net in PORTS], band) for terminals, band in placed]
-    nets = sorted({one.net for terminals, _ in placed for one in terminals})
-    missing = set(PORTS) - set(nets)
-    if missing:
-        raise ValueError(f"ports {sorted(missing)} reach no block")
     # the preamplifier's outputs run between quiet trunks, so the latch's swinging nets
     # couple into neither of them
-    quiet = ["ta", "pn", "tb", "pp", "ibias"]
-    order = [net for net in PORTS if net not in TRUNK and net not in quiet] + quiet \
-        + [net for net in nets if net not in PORTS and net not in quiet] + list(TRUNK)
-    trunks = channel.route_lines(canvas, placed, ring.right + GAP, order, TRUNK, GAP // 2 - channel.TRACK_PITCH // 4,
-                                 SLOT_PITCH, shared_risers=True)
-
-    # the cell's ring joins the vss trunk on met1, under the other trunks
-    trunk = trunks["vss"]
-    y = trunk.bottom + channel.PAD // 2
-    canvas.rect("met1", Box(inner.right, y - channel.PAD // 2, trunk.center_x + channel.PAD // 2, y + channel.PAD // 2))
-    via_point(canvas, trunk.center_x, y, "met1", "met3", channel.PAD)
-    for port in PORTS:
-        canvas.pin(port, "met3", trunks[port])
-    return canvas
+    return draw_in_ring(canvas, floorplan(params), PORTS, TRUNK, GAP, SLOT_PITCH, quiet=["ta", "pn", "tb", "pp", "ibias"])
 
 
 def guarded_groups(params):

@@ -1,6 +1,9 @@
+import collections
 import dataclasses
 
 from ...devices import mos
+from ...devices.taps import RING_WIDTH, draw_tap_ring
+from ...draw import Box, channel, nm, via_point
 from ...primitives.netlist import add_fingers
 
 
@@ -71,3 +74,55 @@ def build_row(name, device, w, l, units, body, top, bottom=None, dummies=1, tied
     gates = ["dummy"] * dummies + gates + ["dummy"] * dummies
     nets = [nets[0]] * dummies + nets + [nets[-1]] * dummies
     return Row(name, device, w, l, tuple(gates), tuple(nets), body, top, bottom, tuple(tied_up))
+
+
+def check_edges(lines, gap):
+    """Refuses a plan whose blocks at the cell's edges are not all in p-tap rings, or would come too close to them."""
+    left = min(block.placed.left for line in lines for block in line)
+    right = max(block.placed.right for line in lines for block in line)
+    for k, line in enumerate(lines):
+        blocks = [block for block in line if block.tap is not None or block.terminals]
+        first, last = blocks[0], line[-1]
+        if first.placed.left == left and first.tap != "p":
+            raise ValueError(f"line {k} starts with {first.name}, which is not in a p-tap ring")
+        if last.placed.right == right and last.tap != "p":
+            raise ValueError(f"line {k} ends at the cell's edge with {last.name}, which is not in a p-tap ring")
+        if 0 < right - last.placed.right < gap // 2:
+            raise ValueError(f"line {k} ends {right - last.placed.right} nm short of the cell's edge, too near its ring")
+    for line in (lines[0], lines[-1]):
+        if len({block.placed.height for block in line}) != 1 or any(block.tap != "p" for block in line):
+            raise ValueError("the first and last lines must hold p-tap blocks of one height")
+
+
+def draw_in_ring(canvas, lines, ports, trunk, gap, slot_pitch, quiet=(), shared_trunks=False):
+    """Places lines of blocks inside one p-tap ring and carries each terminal on met4 to a met3
+    trunk right of the ring; quiet nets get trunks side by side, between the ports and the rest.
+
+    The cell's ring runs over the rings of the blocks at its edges, whose contacts serve it there.
+    """
+    placed = channel.place(canvas, lines, gap)
+    check_edges(lines, gap)
+    ring = canvas.extent
+    inner = ring.grow(-nm(RING_WIDTH))
+    draw_tap_ring(canvas, "p", inner, covered=[block.placed for line in lines for block in line if block.tap == "p"])
+
+    # a net inside one block only, such as a stack's middle, needs no route
+    count = collections.Counter(one.net for terminals, _ in placed for one in terminals)
+    placed = [([one for one in terminals if count[one.net] > 1 or one.net in ports], band) for terminals, band in placed]
+    nets = sorted({one.net for terminals, _ in placed for one in terminals})
+    missing = set(ports) - set(nets)
+    if missing:
+        raise ValueError(f"ports {sorted(missing)} reach no block")
+    order = [net for net in ports if net not in trunk and net not in quiet] + list(quiet) \
+        + [net for net in nets if net not in ports and net not in quiet] + list(trunk)
+    trunks = channel.route_lines(canvas, placed, ring.right + gap, order, trunk, gap // 2 - channel.TRACK_PITCH // 4,
+                                 slot_pitch, shared_risers=True, shared_trunks=shared_trunks)
+
+    # the cell's ring joins the vss trunk on met1, under the other trunks
+    vss = trunks["vss"]
+    y = vss.bottom + channel.PAD // 2
+    canvas.rect("met1", Box(inner.right, y - channel.PAD // 2, vss.center_x + channel.PAD // 2, y + channel.PAD // 2))
+    via_point(canvas, vss.center_x, y, "met1", "met3", channel.PAD)
+    for port in ports:
+        canvas.pin(port, "met3", trunks[port])
+    return canvas
