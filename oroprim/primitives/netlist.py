@@ -116,7 +116,7 @@ def merge_parallel(text, drop_shorted=False):
         words = joined.split()
         kind = next((word for word in words if word in MOS_KINDS), None)
         if kind is None:
-            out.append(record)
+            out.append(("text", record))
             continue
         place = words.index(kind)
         if place != 5 or not words[0].lower().startswith("x"):
@@ -131,22 +131,19 @@ def merge_parallel(text, drop_shorted=False):
         if drop_shorted and d == s:
             continue
         key = (kind, tuple(sorted((d, s))), g, b, params["w"], params["l"])
-        if key in merged:
-            merged[key][1] += 1
+        if key not in merged:
+            merged[key] = {"words": words[:5], "kind": kind, "params": params, "count": 0}
+            out.append(("device", merged[key]))
+        merged[key]["count"] += 1
+
+    text = []
+    for what, item in out:
+        if what == "text":
+            text += [item[0]] + ["+ " + part for part in item[1:]]
             continue
-        entry = [record, 1, params]
-        merged[key] = entry
-        out.append(entry)
-    text_out = []
-    for item in out:
-        if isinstance(item, list) and len(item) == 3 and isinstance(item[1], int):
-            record, count, params = item
-            params = dict(params, m=f"'{count}'", mult=f"'{count}'")
-            text_out.append(record[0])
-            text_out.append("+ " + record[1])
-            text_out.append("+ " + record[2])
-            text_out.append("+ " + " ".join(f"{key}={value}" for key, value in params.items()) + " ")
-        else:
-            text_out.append(item[0])
-            text_out += ["+ " + part for part in item[1:]]
-    return re.sub(r"\n{3,}", "\n\n", "\n".join(text_out)) + "\n"
+        params = dict(item["params"], m=f"'{item['count']}'", mult=f"'{item['count']}'")
+        name, *nets = item["words"]
+        text += [name, "+ " + " ".join(nets), "+ " + item["kind"],
+                 "+ " + " ".join(f"{key}={value}" for key, value in params.items()) + " "]
+    # a dropped or joined device leaves its blank separator line behind
+    return re.sub(r"\n{3,}", "\n\n", "\n".join(text)) + "\n"
