@@ -1,13 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-# the sign-off configurations are the files that include a locked limits file
-CONFIGS := $(shell grep -l '^include = ' signoff/*.toml)
+# the every-landing tier; the characterisation, signoff/stage2_char.toml, runs by make char
+CONFIGS := signoff/primitives.toml signoff/stage2.toml
 
 # each step prints its time, for the CI budget
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ]
 
-.PHONY: all build test pytest signoff study study-dnw study-kickback study-ota study-comparator study-ladder study-clocks lock clean
+.PHONY: all build test pytest signoff char study study-dnw study-kickback study-ota study-comparator study-ladder study-clocks lock clean
 
 all: build
 
@@ -60,6 +60,12 @@ study-ota: build
 	signoff sim benches/study/ota_study.toml ota_swing --schematic --corner ss_hot,ss_cold
 	$(PY) benches/study/ota_bode_plot.py
 
+# the full characterisation before a release, in the background: about 4 hours on 8 cores once
+# every bench exists; its log is build/char.log and its report build/signoff/stage2_char/report.json
+char: build
+	nohup signoff run signoff/stage2_char.toml > build/char.log 2>&1 &
+	@echo "signoff run signoff/stage2_char.toml started; its log is build/char.log"
+
 # copies the locked specification; CI reads the committed copies
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -69,14 +75,17 @@ clean:
 	rm -rf build
 
 # the comparator's preamplifier gain and its threshold against the tap resistance at tt, the hand calculation of its offset from the kit's
-# mismatch parameters, and 300 mismatch samples of the offset bench on the schematic at tt
+# mismatch parameters, 300 mismatch samples of the offset bench on the schematic at tt with every condition searched and their spread
+# at each condition, and the decision time and supply current on the extracted cell, 30 samples at tt, ss_cold and ff_hot
 study-comparator: build
 	benches/study/run benches/study/comparator_gain.sp tt 27 1.8 $(CURDIR)/build/netlist/comparator.spice
 	benches/study/run benches/study/comparator_kickback.sp tt 27 1.8 $(CURDIR)/build/netlist/comparator.spice
 	grep -E '^rtap_ohm' build/study/comparator_kickback_tt27.log
 	grep -E '^tap_v' build/study/comparator_gain_tt27.log
 	$(PY) benches/study/comparator_hand.py $$(awk '$$1 == "tap_v" && $$3 == "0" {print $$6}' build/study/comparator_gain_tt27.log)
-	signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt
+	signoff sim signoff/stage2.toml comparator --schematic --samples 300 --corner tt --at every=1 --out build/signoff/comparator_spread
+	$(PY) benches/study/comparator_spread.py build/signoff/comparator_spread/spec/comparator
+	signoff sim signoff/stage2.toml comparator --samples 30 --corner tt,ss_cold,ff_hot --at timing=1 --out build/signoff/comparator_timing
 
 # the threshold ladder's taps against their ideal voltages, their Thevenin resistance and the current, on the schematic
 # at tt and on the extracted cell at every corner

@@ -16,7 +16,7 @@ Two commands do all set-up on a fresh machine:
 
 ```
 make        # creates .venv with hdl21, sky130-hdl21, klayout, numpy and pytest, then builds every GDS and netlist into build/
-make test   # pytest, then signoff run on every configuration in signoff/
+make test   # pytest, then signoff run on the every-landing configurations
 ```
 
 `make lock` copies the locked specification into `signoff/` and compares it with `signoff lock`.
@@ -60,12 +60,17 @@ and the sky130A kit under `PDK_ROOT`. It judges DRC, LVS, extraction and the spe
 rows over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-There are two configurations. `signoff/primitives.toml` signs off the primitives' reference
-cells. `signoff/stage2.toml` holds the stage's cells that are laid out so far (the OTA, its
-common-mode feedback network, the comparator, the capacitor arrays of one side, the threshold
-ladder and the clock block), extracted with wire resistance, with their benches. It also holds the
-whole stage as a schematic, on which the ratio and supply rows are measured until the stage is
-laid out; those rows and the parts not built yet stand open in `signoff/pending`.
+Sign-off has two tiers.
+
+| tier | configurations | what runs | when |
+|---|---|---|---|
+| every landing | `signoff/primitives.toml`, `signoff/stage2.toml` | the primitives' reference cells; the stage's laid-out cells extracted with wire resistance, with their benches at the five locked corners; 30 mismatch samples a corner of the comparator and of both sides' capacitor arrays; the stage as a schematic with its ratio and supply benches once a corner; the faults | `make test`, which CI runs |
+| characterisation | `signoff/stage2_char.toml` | the full specification: nine corners, 30 samples of the stage's Cs/Ci, the transfer at every corner and 256 outputs a level at tt | `make char`, before a release |
+
+`make char` starts the characterisation in the background and returns; its log is
+`build/char.log`. A release needs SIGNOFF PASS from both tiers at the release commit. The
+stage is not laid out yet, so its rows are judged on its schematic, and the rows and benches
+that are not built stand in `signoff/pending`.
 
 ## Layout of the repository
 
