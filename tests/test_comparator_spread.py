@@ -32,7 +32,7 @@ def test_mean_and_sigma_of_the_worst(tmp_path):
     assert found["worst_3sigma_mv"] == pytest.approx(10)
 
 
-@pytest.mark.parametrize("line", [0, 23])
+@pytest.mark.parametrize("line", [0, 15])
 def test_least_and_greatest_sigma_in_both_orders(tmp_path, line):
     folder = runs(tmp_path, [(1, 1), (3, 1), (1, 1), (3, 1)])
     # one condition of the last run, first or last in the log, spreads further than the others
@@ -59,7 +59,7 @@ def test_a_run_short_of_conditions_fails(tmp_path):
     log = folder / "tt_sample_1" / "run.log"
     log.write_text("\n".join(log.read_text().splitlines()[1:]))
     result, found = figures(folder)
-    assert result.returncode != 0 and "23 conditions" in result.stderr
+    assert result.returncode != 0 and "15 conditions" in result.stderr
 
 
 def test_an_empty_folder_fails(tmp_path):

@@ -1,5 +1,5 @@
 """Mean and sigma of the comparator's offset at each tap and common-mode condition, over the
-mismatch samples of one signoff run of the comparator bench, read from the runs' logs.
+mismatch samples of one signoff run of the comparator bench with every=1, read from the runs' logs.
 
 usage: comparator_spread.py FOLDER [CORNER], the bench's folder of runs (one sub-folder a
 sample, named CORNER_sample_N)
@@ -27,8 +27,8 @@ def read(folder, corner=None):
             sys.exit(f"{run}: no offset_mv, so the run failed or did not end")
         worst.append(float(found[0]))
         conditions = CONDITION.findall(text)
-        if len(conditions) != 24:
-            sys.exit(f"{run}: {len(conditions)} conditions, not 24")
+        if len(conditions) != 16:
+            sys.exit(f"{run}: {len(conditions)} conditions searched, not 16; the bench searches every condition with every=1")
         for tap, shift, offset in conditions:
             offsets.setdefault((round(1000 * float(tap), 1), round(1000 * float(shift), 1)), []).append(float(offset))
     return offsets, worst

@@ -13,4 +13,16 @@ Cqb qb vss 10f
 Rq q vss 1g
 Rqb qb vss 1g
 Rbias ibias vss 10k
+* the cell's inner nodes that the bench's nodesets name, each tied to vss
+Rd1 d1 vss 1g
+Rd2 d2 vss 1g
+Rclkb clkb vss 1g
+Rclki clki vss 1g
+Rmq mq vss 1g
+Rmqb mqb vss 1g
+Rr r vss 1g
+Rs s vss 1g
+Rpp pp vss 1g
+Rpn pn vss 1g
+Rtl tl vss 1g
 .ends
