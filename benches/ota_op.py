@@ -23,8 +23,9 @@ COMPARATOR_LOAD = "140f"    # four comparator inputs
 # 0.15 V on each bottom plate steps the differential output by 0.8 V, the largest step of the stage
 STEP = 0.15
 STEP_AT = 5e-9
-TRAN_STOP = 60e-9
+TRAN_STOP = 30e-9
 TRAN_MAX_STEP = 20e-12
+AC_POINTS = 20
 SLEW_WINDOW = 0.5e-9
 
 DATA = ("differential.txt", "common.txt", "step.txt")
@@ -126,12 +127,12 @@ def mos_devices(text, top=TOP):
     return devices, cells[top][0]
 
 
-def deck(header, netlist, devices, ports):
+def circuit(header, netlist, ports):
+    """The phi2 configuration around the OTA, shared by both decks."""
     missing = [port for port in PORTS if port not in ports]
     if missing:
         raise BenchError(f"the {TOP} subcircuit lacks ports {' '.join(missing)}")
     nodes = " ".join("0" if port == "vss" else port for port in ports)
-    probes = "\n".join(f"echo device {device.path} $&{device.probe}[vds] $&{device.probe}[vdsat]" for device in devices)
     return f"""OTA operating point, loop gain and slew in the phi2 configuration
 .include {header}
 .include {netlist}
@@ -173,20 +174,68 @@ Xdut {nodes} {TOP}
 
 * the extracted netlist's wiring makes a matrix that KLU factors several times faster than the default solver
 .options klu
+"""
+
+
+def deck(header, netlist, devices, ports):
+    """The operating point: the supply current, VDS and VDSAT of every finger, and every node's level."""
+    probes = "\n".join(f"echo device {device.path} $&{device.probe}[vds] $&{device.probe}[vdsat]" for device in devices)
+    return circuit(header, netlist, ports) + f"""
+.control
+set num_threads=1
+op
+print all
+let idd = -i(Vdd)
+echo idd $&idd
+{probes}
+.endc
+.end
+"""
+
+
+def levels(log):
+    """The operating point's node levels inside the OTA, from the log of deck's print all.
+
+    Nodes of the test bench and nodes inside the kit's device models are left out: a
+    .nodeset on a node that a source drives stopped ngspice with 'out of memory'.
+    """
+    found = {}
+    for line in log.splitlines():
+        parts = line.split()
+        if len(parts) == 3 and parts[1] == "=" and parts[0].startswith("xdut.") and parts[0].count(".") == 1:
+            found[parts[0]] = number(parts[2])
+    return found
+
+
+def response_deck(header, netlist, ports, nodesets):
+    """Loop gains by AC injection and the step, each analysis's operating point started from nodesets.
+
+    Direct Newton does not reach the extracted OTA's operating point from zero, and gmin
+    stepping took some 1,900 iterations for each of the five analyses; from the levels of
+    the first deck's operating point it takes about ten.
+    """
+    cards, line = [], ".nodeset"
+    for node, value in sorted(nodesets.items()):
+        item = f" v({node})={value:.6g}"
+        if len(line) + len(item) > 200:
+            cards.append(line)
+            line = "+"
+        line += item
+    if nodesets:
+        cards.append(line)
+    nodeset = "\n".join(cards)
+    return circuit(header, netlist, ports) + f"""
+{nodeset}
 
 .control
 set num_threads=1
 set wr_singlescale
-op
-let idd = -i(Vdd)
-echo idd $&idd
-{probes}
 
 * differential loop by voltage and current injection, combined by Tian's formula
 alter @Vjp[acmag] = 0.5
 alter @Vjn[acmag] = 0.5
 alter @Vjn[acphase] = 180
-ac dec 40 10k 10g
+ac dec {AC_POINTS} 10k 10g
 let tv = -(v(xp) - v(xn)) / (v(fp) - v(fn))
 let gain = (v(xp) - v(xn)) / (v(inp) - v(inn))
 alter @Vjp[acmag] = 0
@@ -194,7 +243,7 @@ alter @Vjn[acmag] = 0
 alter @Ijp[acmag] = 0.5
 alter @Ijn[acmag] = 0.5
 alter @Ijn[acphase] = 180
-ac dec 40 10k 10g
+ac dec {AC_POINTS} 10k 10g
 let ti = (i(Vsp) - i(Vsn)) / (i(Vjp) - i(Vjn))
 let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let gain = ac1.gain
@@ -206,14 +255,14 @@ alter @Ijn[acmag] = 0
 alter @Vjp[acmag] = 1
 alter @Vjn[acmag] = 1
 alter @Vjn[acphase] = 0
-ac dec 40 10k 10g
+ac dec {AC_POINTS} 10k 10g
 let tv = -(v(xp) + v(xn)) / (v(fp) + v(fn))
 alter @Vjp[acmag] = 0
 alter @Vjn[acmag] = 0
 alter @Ijp[acmag] = 1
 alter @Ijn[acmag] = 1
 alter @Ijn[acphase] = 0
-ac dec 40 10k 10g
+ac dec {AC_POINTS} 10k 10g
 let ti = (i(Vsp) + i(Vsn)) / (i(Vjp) + i(Vjn))
 let loop = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 wrdata common.txt loop
@@ -360,9 +409,10 @@ def slew(rows, start=STEP_AT, window=SLEW_WINDOW):
 
 
 def figures(folder, devices):
-    """The bench's figures from the log and data files in folder, and a line on the least headroom."""
+    """The bench's figures from the logs and data files in folder, and a line on the least headroom."""
     log = (folder / "ota_op.log").read_text()
     check_log(log)
+    check_log((folder / "ota_response.log").read_text())
     for name in DATA:
         if not (folder / name).exists():
             raise BenchError(f"ngspice wrote no {name}")
@@ -417,7 +467,9 @@ def main():
     devices, ports = mos_devices(pathlib.Path(netlist).read_text())
     for name in DATA:
         (folder / name).unlink(missing_ok=True)
-    run_deck(folder, "ota_op", deck(header, netlist, devices, ports))
+    log = run_deck(folder, "ota_op", deck(header, netlist, devices, ports))
+    check_log(log)
+    run_deck(folder, "ota_response", response_deck(header, netlist, ports, levels(log)))
 
     found, note = figures(folder, devices)
     print(note)

@@ -55,8 +55,9 @@ Bdm xdut.vgn 0 i = v(start) * (v(xdut.vgn) - min(max(0.25 - 0.05 * (v(xdut.outp)
 * volt, leaves no such point.
 .option rshunt=1e12
 .control
-* 0.5 ns largest step
-tran 2.5n 1600n 0 0.5n
+* Largest step 1 ns: at tt 0.5 ns read idd_ma 0.09 % lower and q22_gain 0.07 % higher, with
+* the same bit streams, at 1.3 times the cost.
+tran 2.5n 1600n 0 1n
 meas tran idd avg i(Vdd) from=0 to=1600n
 let idd_ma = -1000 * idd
 print idd_ma
