@@ -37,8 +37,9 @@ Vtiming timing 0 {timing}
 Vbias bias 0 {vdd}
 Ibias bias ibias 5u
 
-* 10 MHz, 50 %, 0.1 ns edges, the first rising edge at 0.1 ns
-Vclk clk 0 pulse(0 {vdd} 0.1n 0.1n 0.1n 49.9n 100n)
+* 10 MHz, 50 %, 0.1 ns edges, the first rising from the operating point at once, which
+* spares the decisions the small steps of a wait before the edge
+Vclk clk 0 pulse(0 {vdd} 0 0.1n 0.1n 49.9n 100n)
 
 * ladder taps and inputs, set by alter for each decision
 Vtapp ladderp 0 0.9
@@ -99,10 +100,10 @@ let shifts[1] = -0.0135
 compose order values 0 14 4 10 15 1 2 3 5 6 7 8 9 11 12 13
 
 * A decision is a transient from the operating point, largest step 50 ps, read on the
-* StrongARM's own outputs: it stops once o1 and o2 lie an eighth of VDD apart, high
-* when o2 is the higher, or else takes the sign of o2 - o1 at 8 ns. Steps of 0.2 ns
-* put decisions 0.1 mV from the threshold on the wrong side. The SR latch behind o1
-* and o2 only holds what they decided, and the decision time below reads it.
+* StrongARM's own outputs: it stops once o1 and o2 lie an eighth of VDD apart, high when
+* o2 is the higher, or else takes the sign of o2 - o1 7.9 ns after the edge began. Steps
+* of 0.2 ns put decisions 0.1 mV from the threshold on the wrong side. The SR latch behind
+* o1 and o2 only holds what they decided, and the decision time below reads it.
 *
 * The next input of a search comes from the split o2 - o1 at the moment their common
 * mode falls through 0.55 VDD, which is linear in the input within a few millivolts of
@@ -123,13 +124,14 @@ let last = 0
 let split = 0
 let decided = 0
 let k = 0
-let cm = 0
-let cm_before = 0
+let points = 0
+let common = 0
+let below = 0
 let share = 0
 let split_e = 0
 let has_split = 0
 let slow = 0
-let t_edge = 0.2n
+let t_edge = 0.1n
 
 * the searches' state: kind 0 searches, 1 and 2 bound from above and below
 let step = 0
@@ -175,7 +177,7 @@ while step < 16
   alter vinn dc = 0.9 + shift_v - (tap_v + x) / 2
   stop when split > 0.125
   stop when split < -0.125
-  tran 50p 8n 0 50p
+  tran 50p 7.9n 0 50p
   delete all
   let last = length(time) - 1
   let decided = split[last] gt 0
@@ -185,26 +187,20 @@ while step < 16
     let searched = 1 + 3 * (with_timing gt 0)
   end
 
-  * the split where the outputs' common mode falls through 0.55 VDD, and whether they
-  * were apart by VDD/8 within 3 ns
-  let slow = time[last] gt 3n
+  * the split where the outputs' common mode first falls through 0.55 VDD after the clock's
+  * edge, by vector operations, which ngspice runs far faster than a loop over the points
+  let slow = time[last] gt 2.9n
   let has_split = 0
-  let cm_before = 1e9
-  let k = 1
-  while k <= last
-    if time[k] > t_edge
-      let cm = (v(xdut.o1)[k] + v(xdut.o2)[k]) / (2 * v(vdd)[0])
-      if cm < 0.55
-        if cm_before < 1e8
-          let share = (cm_before - 0.55) / (cm_before - cm)
-          let split_e = split[k - 1] + share * (split[k] - split[k - 1])
-          let has_split = abs(split_e) lt linear
-        end
-        break
-      end
-      let cm_before = cm
+  let points = vector(length(time))
+  let common = (v(xdut.o1) + v(xdut.o2)) / (2 * v(vdd)[0])
+  let below = (common lt 0.55) * (time gt t_edge)
+  let k = vecmin(points + 1e9 * (1 - below))
+  if k < 1e8
+    if time[k - 1] > t_edge
+      let share = (common[k - 1] - 0.55) / (common[k - 1] - common[k])
+      let split_e = split[k - 1] + share * (split[k] - split[k - 1])
+      let has_split = abs(split_e) lt linear
     end
-    let k = k + 1
   end
   destroy all
   let decisions = decisions + 1
@@ -364,7 +360,7 @@ if failed > 0
   let offset_mv = no_crossing
   quit 1
 end
-echo "decisions in the offset searches: $&decisions, $&slow_decisions of them not apart by VDD/8 within 3 ns"
+echo "decisions in the offset searches: $&decisions, $&slow_decisions of them not apart by VDD/8 2.9 ns after the edge began"
 
 if with_timing > 0
 
