@@ -60,7 +60,7 @@ study-ota: build
 	signoff sim benches/study/ota_study.toml ota_swing --schematic --corner ss_hot,ss_cold
 	$(PY) benches/study/ota_bode_plot.py
 
-# the full characterisation before a release, in the background: about 4 hours on 8 cores once
+# the full characterisation before a release, in the background; it must fit 4 hours on 8 cores once
 # every bench exists; its log is build/char.log and its report build/signoff/stage2_char/report.json
 char: build
 	nohup signoff run signoff/stage2_char.toml > build/char.log 2>&1 &

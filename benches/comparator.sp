@@ -85,18 +85,18 @@ let shifts = vector(2)
 let shifts[0] = 0.0135
 let shifts[1] = -0.0135
 
-* Conditions are numbered 2 x tap + shift. The offset is vinp - vinn less the tap at
-* which the latch turns high, so that a source of +v in series with inp, its positive
-* end towards Vinp, reads +v. A condition is searched until a high and a low decision
-* lie at most 0.5 mV apart, and its offset is the middle of that interval. The first,
-* Q21's outer tap with the common mode moved, is always searched, because Q21's outer
-* taps with the common mode moved were the worst in 149 of 150 samples of the bench that
-* searched every condition. Every other condition is then bounded: a high decision at the
-* largest magnitude found so far plus 0.25 mV and a low one at minus that show that it
-* cannot be the worst, and only a condition that fails the bound is searched. The figure
-* is then within one resolution step of what a search of every condition gives. With
-* timing, Q21's four taps with the common mode moved up are searched, because the decision
-* time is taken about their offsets.
+* Conditions are numbered 2 x tap + shift. The offset is vinp - vinn less the tap at which
+* the latch turns high, so that a source of +v in series with inp, its positive end
+* towards Vinp, reads +v. A condition is searched until a high and a low decision lie at
+* most 0.5 mV apart, and its offset is the middle of that interval. The first, Q21's
+* -0.6 V tap with the common mode moved up, is always searched, because Q21's outer taps
+* with the common mode moved were the worst in 149 of 150 samples of the earlier bench,
+* which searched every condition. Every other condition is then bounded: a high decision
+* at the largest magnitude found so far plus 0.25 mV and a low one at minus that show that
+* it cannot be the worst, and only a condition that fails the bound is searched. The
+* figure is then within one resolution step of what a search of every condition gives.
+* With timing, Q21's four taps with the common mode moved up are searched, because the
+* decision time is taken about their offsets.
 compose order values 0 14 4 10 15 1 2 3 5 6 7 8 9 11 12 13
 
 * A decision is a transient from the operating point, largest step 50 ps, read on the
@@ -121,7 +121,6 @@ let tolerance = 1e-7
 
 * a decision's state
 let last = 0
-let split = 0
 let decided = 0
 let k = 0
 let points = 0

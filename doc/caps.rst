@@ -121,3 +121,35 @@ of wiring extracted. Antenna and density rules were not run. The tests of tests/
 read the unit counts of every net and the centroids of the main and Ci units from the netlist,
 refuse each parameter just past its limit and check that every port is labelled on metal. They
 passed with the rest of the suite at the same commit (631 tests).
+
+Cs/Ci of the arrays
+-------------------
+
+The caps_ratio bench (benches/caps_ratio.sp) measures Cs/Ci of both sides' extracted arrays for
+the cs_ci_ratio_mismatch row. Each side's sampler B dumps into its ci through an ideal inverting
+amplifier of gain 10^6 that holds vg at VCMI, with tb tied to vg and every other plate tied to
+a quiet supply, as the closed switches of the dump phase hold them. At trim code 4 the bottom
+plates b and bt2 carry half the differential input each side, 28 + 4 units against the 24 of
+ci. An AC transfer at 10 kHz gives Cs/Ci as minus the real part of vod/vid, so a ci on the wrong
+side reads near -200 %. The row takes 30 mismatch samples at each corner, mean and 3 sigma, and
+each run costs about 1 CPU-s, most of it the kit's models.
+
+The hand calculation from the unit counts gives 32/24 = 1.3333. The bench reads 1.3333 on the
+schematic (-0.0002 %, the amplifier's finite gain) and 1.3367 on the extracted arrays at tt,
++0.25 %, from the wiring between the sampled plates and vg. The stage's ratio bench on its
+schematic reads 1.3324 at tt (-0.07 %, the OTA's finite gain and the switches), so the two
+agree within 0.3 %, far inside a factor of 2 or a reversed sign. The figures are of signoff
+sim runs of the bench of commit 6eee04c and, for the stage, of commit f425949's. With ci doubled (tests/faults/ci_doubled.patch) the bench reads
+-49.9 % at tt.
+
+The random part of Cs/Ci lies in the units. 300 samples at tt give a sigma of 0.0207 % for
+both sides together, and 30 samples give 0.031 % for one side, against 0.032 % by hand: the
+kit gives each 16 um2 unit a sigma of 0.47 % / sqrt(16) = 0.12 %, which over 32 and 24 units
+is 0.021 % and 0.024 %. 30 samples of the stage's ratio bench on
+its schematic at tt (signoff sim of the characterisation configuration, whose ratio row takes
+30 samples), with the OTA, the switches and their mismatch, give 0.0178 %, and 30 of caps_ratio
+give 0.0196 %: the two 3 sigma spreads, 0.053 % and 0.059 %, agree within 10 %, so no
+source outside the arrays shows in the stage's spread. The samples of the two benches are
+independent draws, so their sigmas each carry about 13 % of statistical uncertainty. The
+project goal cs_ci_with_mismatch_pct holds the stage row's worst magnitude plus three times the
+arrays' sigma within 1 %.

@@ -125,33 +125,70 @@ each tap node, so the latch's kickback on them is in the figure, and the thresho
 keep every tap's Thevenin resistance at or below that value. The inputs come from ideal
 sources.
 
-It measures the offset at 24 conditions: Q21's taps at -0.6, -0.2, 0.2 and 0.6 V and Q22's
-at 0.5 and 1.5 LSB either side of zero, with 1 LSB at the Q22 input of 0.4 V x Ca / (Ca + Cb +
-Cp) = 144.2 mV (Ca and Cb of 6 and 8 units of 34 fF, and the plan's estimate of 90 fF for Cp),
-each with the input common mode at the taps' 0.9 V and moved by +13.5 mV and -13.5 mV, the
-OTA's worst static common-mode error (cm_settle at ff_hot). Each condition's offset is found
-by bisection to 0.5 mV in one ngspice run. The first condition searches 64 mV either side of the
-tap and each later one 2 mV either side of the offset before it. A search that never crosses
-is repeated on the full bracket, and the run fails with no figure if that does not cross either.
-A decision is a transient from the operating point with the cell's own clock, read on the
-StrongARM's outputs o1 and o2 at 3 ns, or at 8 ns if they have not parted by an eighth of VDD.
-The sources move by ``alter``, not by ``alterparam`` and ``reset``, because a reset rebuilds the
-extracted circuit with the kit's models and cost 0.4 to 5 s a decision.
+It measures the offset at 16 conditions: Q21's taps at -0.6, -0.2, 0.2 and 0.6 V and Q22's
+at 0.5 and 1.5 LSB either side of zero (+-60.99 mV and +-182.96 mV at the ladder's Cp of
+193 fF), each with the input common mode moved by +13.5 mV and -13.5 mV from the taps' 0.9 V,
+the OTA's worst static common-mode error (cm_settle at ff_hot).
 
-offset_mv is the largest magnitude over the 24 conditions, and offset_signed_mv the same with
+A decision is a transient from the operating point with the cell's own clock, largest step
+50 ps, read on the StrongARM's outputs o1 and o2. It stops once they lie an eighth of VDD
+apart, high when o2 is the higher, or else takes the sign of o2 - o1 at 8 ns, which is the
+decision that the earlier bench read at 3 ns or, failing that, at 8 ns. Steps of 0.2 ns put
+decisions 0.1 mV from the threshold on the wrong side, so the step stays at 50 ps. The
+operating point starts from nodesets on the cell's inner nets near their levels at tt, from
+which direct Newton takes about 10 iterations where gmin stepping took about 180. The
+preamplifier's common sources have no nodeset, because they follow the tap. The sources move by
+``alter``, not by ``alterparam`` and ``reset``, because a reset rebuilds the extracted circuit
+with the kit's models.
+
+Every decision starts from its own operating point. A continuous transient that clocks the
+cell every 60 ns and moves the inputs between decisions was tried and rejected: in periodic
+operation the threshold lies a few tenths of a millivolt from the one of a single decision
+from rest, and after a step of the tap it followed the last decision by more than 1 mV at
+Q21's 0.6 V tap, so one of 30 samples failed its decision-time check.
+
+The first condition, Q21's -0.6 V tap with the common mode moved up, is searched: each decision
+reads the split o2 - o1 where the outputs' common mode falls through 0.55 VDD, which is linear
+in the input within a few millivolts of the threshold, and the next input goes a quarter step
+beyond the threshold that the last two such splits give, or a whole step from the last input
+where that closes the interval. Without such a split the input moves 2 mV, doubling, until the
+decisions part, and then halves the interval. The search ends with a high and a low decision
+at most 0.5 mV apart, whose middle is the offset. Every other condition is bounded first: a
+high decision at the largest magnitude so far plus 0.25 mV and a low one at minus that show
+that it cannot be the worst. A condition that fails its bound is searched from it. The figure
+is then within one resolution step of what a search of every condition gives, and a run takes
+33 to 43 decisions where the earlier bench took 77 to 101. An input that would pass 64 mV is
+held there, and a search that has decided at 64 mV without crossing fails the run with no
+figure.
+
+offset_mv is the largest magnitude over the 16 conditions, and offset_signed_mv the same with
 its sign. The row takes the magnitude, because the worst condition of one sample lies on either
 side of zero with about equal likelihood, and the signed figure then spreads over both (a
 30-sample run at tt gave a sigma of 8.9 mV signed against 3.6 mV for the magnitude).
 
-decision_ns is the slowest time from the clk edge (half VDD) to the first of q and qb at half
-VDD, with the input 1 mV either side of the threshold found at each Q21 tap. idd_ua is the
-cell's average vdd current over two periods of a 10 MHz clock, the ibias current excluded.
+Two parameters serve the studies. ``every=1`` searches every condition, which the spread at
+each condition needs. ``timing=1`` searches Q21's four taps with the common mode moved up and
+adds decision_ns, the slowest time from the clk edge (half VDD) to the first of q and qb at
+half VDD with the input 1 mV either side of the threshold at each Q21 tap, and idd_ua, the
+cell's average vdd current over one period of a 10 MHz clock, the ibias current excluded.
+``make study-comparator`` runs both.
 
 The bench's own tests (tests/test_comparator_bench.py) run it on the schematic at tt with
 series sources of +6 and -6 mV on both inputs (12 mV in all, each sign), on a behavioural stand-in
-with a source on one input and with offsets that differ by condition, and on faulty copies: a
-series source of 100 mV, one just past the bracket, a stuck q, a stuck qb and a missing cell,
-each of which must fail the run.
+with a source on one input and with offsets that differ by condition, with conditions just
+past and just inside the bound, and on faulty copies: a series source of 100 mV, one just past
+the bracket, a stuck q, a stuck qb and a missing cell, each of which must fail the run.
+
+The new bench against the earlier one
+-------------------------------------
+
+Both benches ran at tt on the extracted cell with the same 30 mismatch samples (seeds 1 to 30):
+the earlier one from commit f425949 (signoff sim, 30 samples), the new one from commit 9de89d4.
+offset_mv of every sample agrees within 0.38 mV, inside the 0.5 mV resolution, and the row reads
+19.24 mV against 19.25 mV (mean + 3 sigma). Four samples each at ss_cold and ff_hot agree within
+0.26 mV. A working version of the new bench that took the decision time and the supply current
+in every run, not committed, read them on the same 30 samples at tt 2.5 % lower to 1.9 %
+higher and within 0.05 % of the earlier bench's.
 
 Figures
 -------
@@ -265,36 +302,16 @@ the settling error. The settling bench of the stage will show whether the window
 Run times
 ---------
 
-.. list-table::
-   :header-rows: 1
-
-   * - part of one run
-     - transients
-     - largest time step
-     - CPU at tt, ss_cold
-   * - offset searches
-     - 93 of 3 ns, and of 8 ns where the outputs have not parted
-     - 50 ps
-     - about 50 s, 90 s
-   * - decision time
-     - 8 of 20 ns
-     - 50 ps
-     - a few s
-   * - supply current
-     - 1 of 300 ns
-     - 1 ns
-     - about 2 s
-
-
-One run of the bench at one sample, run alone with ngspice on the extracted cell (the run
-folders of the sign-off run at 4b058ae), took 57 s of CPU at tt, 57 s at ff_hot and 102 s at
-ss_cold. Each run makes 93 decisions in its searches, 8 decision-time transients of 20 ns and
-one supply transient of 300 ns, and loads the kit's models once (about 6 s). At ss_cold, 69 of
-the 93 decisions had not parted by 3 ns and were taken again over 8 ns. The row's 150 runs
-cost about 3 CPU hours, against 44 CPU minutes for the OTA's and CMFB's benches together, and
-the sign-off run's spec check took 2,744 s on 8 cores while a 300-sample schematic run shared
-them. A decision costs about twice what it would with the supply nets' wiring collapsed, because
-the extracted vss and vdd nets carry 4,234 of the cell's 4,714 resistors in a dense mesh.
+One run of the bench at tt took 153 s of CPU before the change of commits 9de89d4 and 279f1a4
+and 19 s to 21 s after it, each run alone on an idle machine back to back (the Sign-off cost
+notes give the conditions). A run now makes 33 to 43 decisions where it made 77 to 101, and a
+decision costs about 100 Newton iterations where it cost about 410: its operating point takes
+about 13 in place of 180, and its transient stops once the latch parts, after some 25 time
+points. Each iteration costs some 4.5 ms, because the extracted vdd and vss nets carry 4,573
+of the cell's 5,053 wiring resistors in a dense mesh. With those nets shorted in a diagnostic
+copy of the netlist an iteration cost 4.5 times less, so the goal of 10 CPU-s a run waits for a
+leaner supply network in the cell's layout. At ss_cold a run costs about 1.4 times what it
+costs at tt.
 
 Bench at the stage's taps
 -------------------------
@@ -323,8 +340,13 @@ Weaknesses
   cross-coupled pairs is an assumption, and it leaves out the loads and the wiring.
 - The cell takes 3,295 um2, so eight of them take about 26,000 um2 against the plan's
   3,000 um2 for all comparators. Most of it is rings and the trunk channel.
-- The bench's cost, about 3 CPU hours a sign-off run, does not fit the 120 CPU minutes that a
-  2-core machine gives CI.
+- The bench costs 19 s to 21 s a run at tt, about 55 CPU-minutes a sign-off run, against the
+  goal of 10 s a run. The dense supply mesh of the extracted cell sets each Newton
+  iteration's cost.
+- The bench bounds every condition but the first, so only that condition's offset is
+  printed to 0.5 mV on every landing, and a study of the spread at each condition needs
+  ``every=1``. The decision time and the supply current run only with ``timing=1``, in
+  ``make study-comparator``, not in the every-landing sign-off.
 - The taps are driven through 5 kOhm, a bound that the ladder of the stage netlist must meet,
   and the Q22 taps use the plan's estimate of 90 fF for Cp until the stage is extracted.
 - The searches read the StrongARM's outputs o1 and o2, so the SR latch enters only the decision

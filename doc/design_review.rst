@@ -6,7 +6,9 @@ test or run that closes it. Findings 1 to 16 come from the plan's design review,
 17 to 19 from a second reading of the plan, and findings 20 to 23 from a reading of the plan
 before the stage's cells were built. Findings 24 to 31 come from random draws of parameters
 and ring mutations run against the primitive library, and finding 32 from a study of the
-comparator's kickback.
+comparator's kickback. Findings 38, 40, 41 and 43 come from the third reading of the plan, which
+split sign-off into two tiers with a CPU budget; the rows of that reading that concern the
+stage's circuits are taken up with their repairs.
 
 .. list-table::
    :header-rows: 1
@@ -409,6 +411,62 @@ comparator's kickback.
        5 kOhm and 20 kOhm its threshold at every Q21 tap moved by less than 0.1 mV at tt
        (``make study-comparator``, schematic), and comparator_offset drives the taps through
        5 kOhm, the largest Thevenin resistance that the ladder may present.
+
+   * - 38
+     - The Cs/Ci row was split into a nominal stage row and an array row with an ideal
+       integrator, and nothing judged their sum. One sample of a proxy of the extracted stage
+       moved the error by 0.073 points, more than the estimate of the arrays' sigma, so a stage
+       at -0.85 % nominal could pass both rows with its 3 sigma figure beyond 1 %.
+     - medium
+     - The array bench takes both sides' arrays. The split is shown once, by 30 schematic
+       samples of the stage against 30 of the arrays. A project goal holds the stage row's
+       worst magnitude plus the arrays' 3 sigma half-width within 1 %. The characterisation
+       runs 30 samples of the whole extracted stage at five corners.
+     - caps_ratio (cs_ci_ratio_mismatch) and the goal cs_ci_with_mismatch_pct in every
+       landing's ``signoff run signoff/stage2.toml``; the comparison of the spreads in the
+       capacitor array notes (Cs/Ci of the arrays); cs_ci_ratio_error with 30 samples in
+       signoff/stage2_char.toml.
+     - covered for the arrays and the goal in the every-landing run of a clean clone at commit
+       39f1906: cs_ci_ratio_mismatch reads 0.35 % at worst (ff_hot, mean + 3 sigma of 30
+       samples), and the goal 0.13 %. The split holds at tt: 3 sigma of
+       0.053 % for the stage's schematic against 0.059 % for the arrays, within 10 %. The
+       characterisation's 30 samples of the extracted stage wait for the stage's layout.
+   * - 40
+     - At the measured rates the every-landing tier needed about 1,260 CPU-minutes (the
+       comparator 455, the stage's rows and their faults 550, the bit stream and k trim 217
+       that were not budgeted), against a budget of 120.
+     - serious
+     - The budget is at most 240 CPU-minutes, 120 the goal, allocated from rates measured
+       again on an idle machine. The comparator takes at most 10 CPU-s a run, the stage's
+       layout keeps its supply networks lean, and every landing is timed in CPU.
+     - The cost table (Sign-off cost notes) and the CPU time of each whole ``.ci/run``.
+     - partly covered. ``.ci/run`` on a clean clone at commit 39f1906 took 101 CPU-minutes,
+       under the goal of 120 (Sign-off cost notes, section Whole runs). The comparator bench
+       takes 19 s to 21 s a run at tt, not 10: each Newton iteration on its dense extracted
+       supply mesh costs some 4.5 ms, and the lean supply networks of the cells' layouts are
+       still to be drawn. Rates on the extracted stage wait for its layout.
+   * - 41
+     - At the measured rates the characterisation needed about 4,000 CPU-minutes, over 8 hours
+       on 8 cores, and its 256-output transfer was one 115 us run, past the 30 minutes that a
+       run may take.
+     - serious
+     - Stage mismatch at the five locked corners, not nine; the 256-output transfer as nine
+       parallel one-level runs in a command bench; the tier within 4 hours on 8 cores.
+     - ``make char``, timed.
+     - open. signoff/stage2_char.toml and ``make char`` exist, and ``signoff run
+       signoff/stage2_char.toml --only lock,drc,lvs`` passes. The settling, transfer and
+       k-trim benches and the 256-output command bench are not written (their rows stand in
+       signoff/pending), so the tier has not been run or timed. Its estimate is in the Sign-off
+       cost notes.
+   * - 43
+     - The 256-output transfer row named the plain mean, which the plan's own study shows
+       reading a true 0.40 % as 0.65 %.
+     - minor
+     - The row names the state-corrected mean.
+     - dc_gain_error_256 in the locked characterisation limits, about the state-corrected
+       mean of 256 outputs at each of 9 levels.
+     - open. The locked row names the state-corrected mean; its command bench is not written,
+       and the row stands in signoff/pending.
 
 The plan's reviewers also found several figures sound, by hand work and short runs. The supply
 current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at

@@ -486,31 +486,14 @@ value is set by the charge that the switches inject each period.
 Time steps and run times
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - analyses
-     - largest time step
-     - CPU time of one run at tt
-   * - ota_ac
-     - op, AC at 10 Hz
-     - none
-     - 28 s
-   * - ota_op
-     - op, four AC sweeps from 10 kHz to 10 GHz at 40 points a decade, a 60 ns transient
-     - 20 ps
-     - 228 s
-   * - cm_settle
-     - two 2.02 us transients at reltol 1e-4
-     - 1 ns
-     - 247 s
-
-The CPU times (user and system) are those of ``time signoff sim signoff/stage2.toml BENCH
---corner tt`` on the extracted netlist, run one at a time on 20 December 2026 at commit
-258a65b. They include sign-off's own start and the extraction, which ``signoff extract
-signoff/stage2.toml ota cmfb`` does in 6 s. The spec check of the whole sign-off run took
-494 s with its corners in parallel.
+The benches' time steps and the CPU time of one run stand in the Sign-off cost notes (section
+Benches of the stage). ota_op runs two decks. The first finds the operating point by gmin
+stepping, about 1,900 iterations on the extracted netlist, and prints every node's level with
+the supply current and each finger's VDS and VDSAT. The second starts from those levels as
+nodesets, so that the operating points of its four AC sweeps (20 points a decade from 10 kHz
+to 10 GHz) and its 30 ns step take about ten iterations each. At all five corners its figures
+lie within 0.21 % of the single deck of commit f425949, which ran 40 points a decade and a
+60 ns step and found each operating point by gmin stepping.
 
 A whole ``.ci/run`` on a clean clone of commit c990bde, with HOME empty, took 11 min 16 s on
 8 cores (50.6 CPU minutes, of which 525 s of wall time for signoff/stage2.toml) and 28 min

@@ -433,32 +433,20 @@ layout issue sets Cp from the extracted stage.
 Run times
 ---------
 
-.. list-table::
-   :header-rows: 1
+The benches' time steps and the CPU time of one run stand in the Sign-off cost notes (section
+Benches of the stage). From commit 38398b8 the supply bench runs at a largest step of 1 ns
+where it ran at 0.5 ns, which moved idd_ma by at most 0.12 % and q22_gain by at most 0.15 %
+over the five corners and left no bit-stream mismatch outside the band. The ratio bench keeps
+its 0.5 ns step. The stage's cs_ci_ratio_error runs once a corner on every landing, and its
+30 mismatch samples stand in the characterisation. Their split from the arrays' mismatch,
+which caps_ratio measures, is in the capacitor array notes (section Cs/Ci of the arrays).
 
-   * - bench
-     - transient
-     - largest time step
-     - CPU a run
-     - runs in a sign-off run
-   * - ratio
-     - 249 ns
-     - 0.5 ns
-     - 29 s to 33 s
-     - 155 for the row and 150 for ci_doubled
-   * - supply
-     - 1.6 us
-     - 0.5 ns
-     - 100 s at tt
-     - 5
-
-The CPU times are those of ngspice run alone on a run folder of the signoff sim runs at commit
-ce9221c, at tt and ss_hot, on a machine shared with other runs. About 13 s of a ratio run go to
-loading the kit's models and expanding the stage's 560 transistors, which ngspice does for each
-device at a cost that grows faster than the device count. The stage's schematic therefore joins
-parallel fingers into one device with m and mult at their count (the kit scales its mismatch by
-1/sqrt(mult)) and leaves out the shorted dummies, as LVS does: 907 devices before, and 2,667
-before the fingers were joined, when one ratio run took 222 s.
+About 13 s of a ratio run go to loading the kit's models and expanding the stage's 560
+transistors, which ngspice does for each device at a cost that grows faster than the device
+count. The stage's schematic therefore joins parallel fingers into one device with m and mult
+at their count (the kit scales its mismatch by 1/sqrt(mult)) and leaves out the shorted
+dummies, as LVS does: 907 devices before, and 2,667 before the fingers were joined, when one
+ratio run took 222 s.
 
 Weaknesses
 ----------

@@ -288,3 +288,27 @@ def test_script_fails_on_an_empty_device_list(tmp_path):
     assert result.returncode != 0
     assert "no MOS device" in result.stderr
     assert not figures_printed(result.stdout)
+
+
+# the second deck's nodesets from the first deck's print all
+
+def test_levels_take_the_ota_nodes_only():
+    log = ("bias = 1.8000000000e+00\nvdd#branch = -5.1e-04\nxdut.vs = 1.3690242994e+00\n"
+           "xdut.vs__label1xt3 = 1.369e+00\nxdut.x25.x0.t1 = 1.2e+00\nidd 0.000512\n")
+    assert ota_op.levels(log) == {"xdut.vs": pytest.approx(1.3690242994), "xdut.vs__label1xt3": pytest.approx(1.369)}
+
+
+def test_garbled_level_fails():
+    with pytest.raises(ota_op.BenchError, match="not a number"):
+        ota_op.levels("xdut.vs = 1.3.6\n")
+
+
+def test_response_deck_carries_every_level_as_a_nodeset():
+    devices, ports = ota_op.mos_devices(case("schematic.spice"))
+    levels = {f"xdut.n{k}": 0.1 * k for k in range(40)}
+    text = ota_op.response_deck("header.spice", "cells.spice", ports, levels)
+    cards = [line for line in text.splitlines() if line.startswith((".nodeset", "+ v("))]
+    assert all(len(card) <= 200 for card in cards)
+    assert sum(card.count("v(xdut.n") for card in cards) == 40
+    assert "v(xdut.n7)=0.7" in text
+    assert ".nodeset" not in ota_op.response_deck("header.spice", "cells.spice", ports, {})
