@@ -139,6 +139,12 @@ under the goal of 120. Set-up took 76 s, pytest 167 s and signoff/stage2.toml 88
 time. In that run the comparator's 150 runs took 3,229 s of wall time together, 21.5 s a run
 with eight at once, cm_settle's three 241 s a run, ota_op's five 87 s and supply's five 96 s.
 
+A clean clone of commit 8478d49, HOME empty, ``/usr/bin/time -v taskset -c 0,1 bash .ci/run``
+on two cores, ended with exit 0 in 45 min 15 s, under the 60 minutes that CI may take: 4,712 s
+of user and 96 s of system time, 80 CPU-minutes, against 101 for eight runs at once on
+8 cores above. Set-up took 60 s, pytest 153 s, signoff/primitives.toml 63 s
+and signoff/stage2.toml 2,432 s of wall time.
+
 
 Characterisation
 ----------------
