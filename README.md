@@ -67,6 +67,8 @@ Sign-off has two tiers.
 | every landing | `signoff/primitives.toml`, `signoff/stage2.toml` | the primitives' reference cells; the stage's laid-out cells extracted with wire resistance, with their benches at the five locked corners; 30 mismatch samples a corner of the comparator and of both sides' capacitor arrays; the stage as a schematic with its ratio and supply benches once a corner; the faults | `make test`, which CI runs |
 | characterisation | `signoff/stage2_char.toml` | the full specification: nine corners, 30 samples of the stage's Cs/Ci, the transfer at every corner and 256 outputs a level at tt | `make char`, before a release |
 
+Both tiers include `signoff/stage2_benches.toml`, which holds the stage's cells, its benches and
+the project's rows on the OTA, so that the two run the same benches.
 `make char` starts the characterisation in the background and returns; its log is
 `build/char.log`. A release needs SIGNOFF PASS from both tiers at the release commit. The
 stage is not laid out yet, so its rows are judged on its schematic, and the rows and benches
