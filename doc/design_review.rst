@@ -467,6 +467,13 @@ stage's circuits are taken up with their repairs.
        mean of 256 outputs at each of 9 levels.
      - open. The locked row names the state-corrected mean; its command bench is not written,
        and the row stands in signoff/pending.
+   * - 46
+     - The Stage netlist notes called the output codes valid during phi2, but at ss_cold the
+       extracted comparators change them up to 7 ns after phi2 rises.
+     - minor
+     - The Ports table gives the decision time.
+     - none; documents only
+     - closed
 
 The plan's reviewers also found several figures sound, by hand work and short runs. The supply
 current is about 0.84 mA at ff and 1.98 V. The MiM mismatch on Cs/Ci is about 0.095 % at

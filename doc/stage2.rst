@@ -60,7 +60,11 @@ Ports
      - trim code of both samplers, tr0 the lowest bit (1, 2 and 4 units)
    * - y21_0 to y21_3
      - Q21's thermometer code, y21_k high when p(2n) lies above threshold k of -1.5, -0.5, 0.5
-       and 1.5 LSB; valid during phi2
+       and 1.5 LSB; valid once the comparators have decided. They start when lclk rises, 0.21 ns
+       after p1 falls at ss_cold (Clock block notes, section Timing and current), and at ss_cold,
+       1 mV from a threshold, take up to 9.2 ns from lclk (Comparator notes, section Decision
+       time), longer nearer a threshold. A code can thus change some 7 ns after phi2 rises (2.5 ns
+       after phi1 falls at the pins): read the codes late in phi2
    * - y22_0 to y22_3
      - Q22's thermometer code of p(2n) + u(2n), the same way
    * - vdd, vss
